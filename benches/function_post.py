@@ -1,0 +1,36 @@
+"""Figures of the function bench, taken at the end of the run."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sevmir_meas import figures, rawfile  # noqa: E402
+
+PROBES = {"1x": "vp1", "2x": "vp2", "half": "vph", "3x": "vp3"}
+NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)"}
+
+
+def main():
+    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / "function.raw")
+
+    def last(name):
+        return plot.vector(name).real[-1]
+
+    core = figures.core_current(last("v(xdut.xcore.vr)"), last("v(rep)"))
+    outputs = {name: last(f"i({probe})") for name, probe in PROBES.items()}
+    errors, worst = figures.ratio_errors(outputs, core)
+    supply = figures.supply_current(last("i(vdd)"), outputs["3x"])
+
+    print(f"i_core_ua = {core * 1e6:.6g}")
+    print(f"i_1x_ua = {outputs['1x'] * 1e6:.6g}")
+    for name, error in errors.items():
+        print(f"err_{name}_pct = {error:.6g}")
+    print(f"err_worst_pct = {worst:.6g}")
+    print(f"i_supply_ua = {supply * 1e6:.6g}")
+    for figure, node in NODES.items():
+        print(f"{figure} = {last(node):.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+sevmir powerup: core current after a VDD ramp of {tramp}
+
+.include $ROOT/spice/sevmir.spice
+.include $ROOT/benches/loads.spice
+
+.param tramp=10u
+
+* supplies, macro and clients, ramped together
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vddl vddl 0 pwl(0 0 {tramp} {vdd})
+vcmn vcmn 0 pwl(0 0 {tramp} {min(1.25, vdd - 0.3)})
+vcasn low 0 0.2
+vcasp high 0 pwl(0 0 {tramp} {vdd - 0.2})
+vpd pdin 0 0
+rpd pdin pd 5k
+
+xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+
+vp1 t1 snk1 0
+vp2 t2 snk2 0
+vph th snkh 0
+vp3 src3 t3 0
+xl1 t1 vddl vcmn sevmir_pairn w=20
+xl2 t2 vddl vcmn sevmir_pairn w=40
+xlh th vddl vcmn sevmir_pairn w=10
+xl3 t3 0 sevmir_pairp w=100
+xcn vcn vddl low sevmir_cascn
+xcp vcp vddl high sevmir_cascp
+
+ib 0 rep 100u
+xrep rep sevmir_rreplica
+
+* Gear integration, because the trapezoidal rule rings on the supply and probe currents.
+.options method=gear
+
+* Steps are capped at a fiftieth of the ramp, so that a slow ramp cannot step over the start.
+.tran {tramp/5000} {tramp + 60u} 0 {min(tramp/50, 0.5u)}
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.xcore.vr) v(rep)
+run
+write powerup.raw v(vdd) v(xdut.xcore.vr) v(rep)
+.endc
+
+.end

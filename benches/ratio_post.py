@@ -1,0 +1,41 @@
+"""Worst signed ratio error of each output over its compliance window."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sevmir_meas import compliance, figures, rawfile  # noqa: E402
+
+SWEEP_START = 30e-6
+HEADROOM = 0.45
+
+# figure, macro instance, output node, probe, ratio, sink or source
+OUTPUTS = [
+    ("err_1x_pct", "xdut1", "a1", "vp1", 1.0, "sink"),
+    ("err_2x_pct", "xdut2", "b2", "vp2", 2.0, "sink"),
+    ("err_half_pct", "xdut3", "ch", "vph", 0.5, "sink"),
+    ("err_3x_pct", "xdut4", "d3", "vp3", 3.0, "source"),
+]
+
+
+def main():
+    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / "ratio.raw")
+    time = plot.vector("time").real
+    sweep = time >= SWEEP_START
+    vdd = plot.vector("v(vdd)").real[-1]
+    replica = plot.vector("v(rep)").real
+
+    for figure, macro, node, probe, ratio, kind in OUTPUTS:
+        core = figures.core_current(plot.vector(f"v({macro}.xcore.vr)").real, replica)
+        current = plot.vector(f"i({probe})").real
+        error = compliance.ratio_error_pct(current[sweep], core[sweep], ratio)
+        low, high = (HEADROOM, vdd) if kind == "sink" else (0.0, vdd - HEADROOM)
+        worst = compliance.window_worst(plot.vector(f"v({node})").real[sweep], error, low, high)
+        print(f"{figure} = {worst:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification and working concrete cases through it. The table keeps every
+fault that was shown, with its failing case, how serious it is, what was done
+about it and the test or run that now covers it. A second reading of the plan
+added the power-down case at the end. Nothing in the table eased a limit of
+the specification.
+
+"Covered by" names a test of ``tests/``, a row of ``signoff/sevmir.limits.toml``
+run by ``signoff run signoff/sevmir.toml``, or a planted fault of
+``signoff/sevmir.toml``. Everything listed as covered runs in CI on the
+schematic. Where the cover needs a part that does not exist yet, the part is
+on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The 3x source draws its 120 uA from the macro's VDD, so a supply figure
+       taken straight from I(VDD) reads about 270 uA at tt against 210 uA on
+       a working macro.
+     - serious
+     - The supply figure is I(VDD) less the ISRC3X probe current.
+     - ``supply_current`` row (function bench, tt); ``test_figures.py`` with
+       known currents and a swapped sign.
+   * - 2
+     - On a 1 ms ramp the core reaches 90% near 1.35 V, before the 1.62 V
+       crossing, so a plain "time to 90%" goes negative. A core that never
+       starts reaches 90% of its leakage at once and reads 0.
+     - serious
+     - The settling time is the last moment after the crossing (or release)
+       at which the current is below 90% of its final value, 0 where there is
+       none. A final current under 16 uA prints the run length.
+     - ``test_settle.py`` (settles before the crossing, dips after it, never
+       starts); ``startup_ramp_10us`` and ``startup_ramp_1ms`` rows at every
+       corner.
+   * - 3
+     - After extraction no M2 gate net is left to open the loop on, and an AC
+       run at a zero-current operating point reads a gain near 0 and passes.
+     - serious
+     - M2's gates are the core port ``vbn2``, tied to VBN in the top cell. The
+       loop bench opens the loop there and prints no gain when the operating
+       point's core current is under 16 uA.
+     - ``loop_gain`` row at every corner on the schematic. The extracted core
+       waits for the layout (pending).
+   * - 4
+     - An NMOS cascode on M2 biased from VCN leaves M2 in triode, because M2's
+       source sits one IR above ground. K then acts as about 3 and the core
+       falls to about 29 uA.
+     - serious
+     - No VCN cascode on M2. The line figure is held by longer L on M1 and M2
+       and by a larger K (see the K = 8 row below).
+     - ``line`` and ``function_typical`` rows.
+   * - 5
+     - The headroom was budgeted with a PMOS threshold far too low. At ss and
+       -40 C, VSG of the mirror is about 1.26 V, so VBP is near 0.36 V at
+       1.62 V and 0.24 V at 1.5 V.
+     - serious
+     - Budget restated. The mirror units were made 400 um2 at L = 1 um, so
+       their VSG is about 1.14 V at ss and -40 C.
+     - ``function`` and ``mc_*`` rows at ss_cold, with VBP printed by the
+       function bench as ``vbp_v``. The 1.5 V case is the stretch ``mc15_*``
+       rows.
+   * - 6
+     - VCP sits near 0.2 V at ss, -40 C and 1.62 V. An NMOS sink on VBN
+       saturates only above M1's overdrive and so drifts into triode.
+     - serious
+     - The VCP sink takes its gate from its own low-overdrive NMOS diode fed by
+       an uncascoded PMOS copy on VBP (the third bias generator branch).
+     - ``function`` at ss_cold with VCP (the sink's VDS) printed as
+       ``vcp_v``; stretch ``mc15_*`` rows.
+   * - 7
+     - An uncascoded start-up sense trips once M2 has pulled VBP down, before
+       VCP has opened the PMOS cascodes, so the kick ends with the core still
+       dead.
+     - serious
+     - The sense copy has its own VCP cascode, so it reports only current
+       that passes open cascodes.
+     - ``startup_ramp_1ms`` and ``startup_pd_release`` at ss_cold with VCP on
+       its client load; ``mc_start`` over 200 seeds on each of three
+       processes.
+   * - 8
+     - At ff, -40 C and 1.62 V gm/I is about 26/V (NMOS) and 24/V (PMOS), so
+       200 and 60 um2 units give 3 sigma of 5.4% and 5.9% before any mean
+       error.
+     - serious
+     - PMOS units of 400 um2, NMOS units of 120 um2, mean error at the
+       Monte Carlo condition held small, and a replica of ten resistor
+       strings in the bench.
+     - ``mc_1x``, ``mc_2x``, ``mc_half`` and ``mc_3x`` on tt, ss_cold and
+       ff_cold.
+   * - 9
+     - At ss and 125 C a 20 uA sink unit carries about 40 uA at half the
+       mobility, so VDS,b + VDSAT,c reaches 0.46 to 0.49 V against 0.45 V.
+     - serious
+     - NMOS units at about 0.065 V of overdrive at tt.
+     - ``ratio_*`` rows at ss_hot.
+   * - 10
+     - Tens of MOhm give 5 nA or less for a 0.1 V step, under ngspice's default
+       current resolution, so the output resistance can come out negative.
+     - minor
+     - The rout bench runs with reltol 1e-6 and abstol 1e-15 and steps the
+       client tail from 0.5 to 0.7 V, read after settling.
+     - ``rout_1x`` row.
+   * - 11
+     - The kit's mobility exponent puts ss, 125 C with low resistors at 89 to
+       95 uA against 100 uA.
+     - minor
+     - The core is centred at 40 uA at tt.
+     - ``core_current`` row at ss_hot.
+   * - 12
+     - A power-down that clamps nothing keeps the core at 40 uA. The release
+       bench releases PD at full VDD, sees the core never below 90% and
+       prints 0 us, the best result, at every corner.
+     - serious
+     - The pdrelease bench powers up with PD low, asserts PD, and prints the
+       run length unless the core, supply and all four output currents are
+       below 1 uA for the last 10 us before the release.
+     - ``startup_pd_release`` row; planted fault ``pd_clamps_open``, which
+       ties the clamps off in the top cell.
+   * - 13
+     - With K = 4 and L = 4 um the line figure reached 2.47% at ss_cold and
+       ff_cold against 2%, because M2's drain follows VDD through VBP.
+       Doubling K changes the core, so its cases were worked again: IR rises
+       to about 0.12 V at tt, which still leaves M2 saturated under VBP at
+       ss_cold, and the loop gain stays near 0.6.
+     - serious
+     - K = 8, which halves the core current's sensitivity to M2's output
+       conductance.
+     - ``line``, ``loop_gain`` and ``function`` rows at every corner.

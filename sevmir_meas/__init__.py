@@ -1,0 +1,1 @@
+"""Measurements for the sevmir testbenches: raw files, ratio error and settling."""

@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from sevmir_meas import settle
+
+FINAL = 50e-6
+THRESHOLD = 0.9 * FINAL
+
+
+def startup(t):
+    """Core current ramping from 0 to FINAL over the first 2 us."""
+    return np.interp(t, [0.0, 2e-6], [0.0, FINAL])
+
+
+def test_settled_before_event():
+    t = np.linspace(0, 10e-6, 101)
+    assert settle.settling_time(t, startup(t), 5e-6) == 0.0
+
+
+def test_dip_after_event():
+    # drops to 20 uA at 6 us and recovers linearly by 8 us
+    t = np.linspace(0, 10e-6, 41)
+    i = np.interp(t, [0.0, 2e-6, 5e-6, 6e-6, 8e-6], [0.0, FINAL, FINAL, 20e-6, FINAL])
+    crossing = 6e-6 + (THRESHOLD - 20e-6) / (FINAL - 20e-6) * 2e-6
+
+    assert settle.settling_time(t, i, 5e-6) == pytest.approx(crossing - 5e-6, abs=1e-12)
+
+
+def test_never_started():
+    t = np.linspace(1e-6, 21e-6, 81)
+    i = np.full_like(t, 10e-6)
+    assert settle.settling_time(t, i, 5e-6) == pytest.approx(20e-6, abs=1e-15)
+
+
+def test_crossing_between_samples():
+    # samples at 1.5 us and 2 us bracket the 1.8 us crossing
+    t = np.array([0.0, 0.5e-6, 1.5e-6, 2e-6, 4e-6, 10e-6])
+    i = startup(t)
+    assert settle.settling_time(t, i, 0.0) == pytest.approx(1.8e-6, abs=1e-12)
+
+
+def test_below_threshold_at_event():
+    t = np.array([0.0, 0.5e-6, 1.5e-6, 2e-6, 4e-6, 10e-6])
+    assert settle.settling_time(t, startup(t), 1e-6) == pytest.approx(0.8e-6, abs=1e-12)
+
+
+def test_crossing_time():
+    assert settle.crossing_time(1e-3, 1.8) == pytest.approx(0.9e-3, abs=1e-15)
+    assert settle.crossing_time(10e-6, 1.62) == pytest.approx(10e-6, abs=1e-18)
+    with pytest.raises(ValueError):
+        settle.crossing_time(1e-3, 1.5)
+    with pytest.raises(ValueError):
+        settle.crossing_time(0.0, 1.8)
+
+
+@pytest.mark.parametrize("t, i, t_event", [
+    ([0.0, 2e-6, 1e-6], [0.0, 1e-5, 5e-5], 0.0),
+    ([0.0, 1e-6, 1e-6], [0.0, 1e-5, 5e-5], 0.0),
+    ([0.0, 1e-6, 2e-6], [0.0, 5e-5], 0.0),
+    ([0.0], [5e-5], 0.0),
+    ([0.0, 1e-6, 2e-6], [0.0, 1e-5, 5e-5], 3e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, 1e-5, 5e-5], -1e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, np.nan, 5e-5], 0.0),
+])
+def test_settling_rejects_bad_input(t, i, t_event):
+    with pytest.raises(ValueError):
+        settle.settling_time(t, i, t_event)
+
+
+def test_all_below():
+    assert settle.all_below([1e-12, -2e-12], 1e-9)
+    assert settle.all_below(np.array([1e-12, -5e-10]), 1e-9)
+    assert settle.all_below([1e-12, np.array([2e-12, -3e-12])], 1e-9)
+    assert not settle.all_below([1e-12, np.array([2e-12, -3e-6])], 1e-9)
+    assert not settle.all_below(2e-9, 1e-9)
+    with pytest.raises(ValueError):
+        settle.all_below([], 1e-9)
+    with pytest.raises(ValueError):
+        settle.all_below([np.nan], 1e-9)
