@@ -33,7 +33,7 @@ xrep rep sevmir_rreplica
 * Gear integration, because the trapezoidal rule rings on the supply and probe currents.
 .options method=gear
 
-* Steps are capped at a fiftieth of the ramp, so that a slow ramp cannot step over the start.
+* Steps are capped at 0.5 us or a fiftieth of the ramp, so that a slow ramp cannot step over the start.
 .tran {tramp/5000} {tramp + 60u} 0 {min(tramp/50, 0.5u)}
 
 .control

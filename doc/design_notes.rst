@@ -49,7 +49,8 @@ with the line bench:
    conductance of a sky130 nfet_01v8 at 10 uA falls slowly with L
    (3.5%, 2.0% and 1.5% for a 0.35 V step at L = 2, 4 and 8 um).
 #. K = 8 at L = 4 um, which halves the core current's sensitivity to M2:
-   1.33% at tt and 1.79% at ss_cold, the worst corner. This is the design.
+   1.34% at tt and 1.79% at ss_cold, the worst corner, after the resistor
+   was lengthened to bring the core back to 40 uA. This is the design.
 
 A cascode on M2 would fix the cause, but its gate must sit one IR above VCN
 and come up with the core during start-up, which needs a fourth bias branch.

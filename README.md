@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.65% | ff_cold |
 | ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.66% | ff_cold |
 | ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.06% | −0.11% | ff_hot |
-| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 28.4 to 45.9 uA | 26.5 and 68.2 uA | ff_cold, ss_hot |
+| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 32.3 to 51.3 uA | 26.5 and 68.2 uA | ff_cold, ss_hot |
 | ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | | −3.50% | ss_cold |
 | ISNK2X mismatch, same condition | ±5% | | −3.33% | ss_cold |
 | ISNKH mismatch, same condition | ±5% | | −3.79% | ss_cold |
@@ -51,12 +51,12 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
 | start-up after PD release | ≤ 20 us | 0.02 us | 0.78 us | ss_cold |
 | ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | ff_hot |
-| core current change, 1.62 to 1.98 V | ≤ 2% | 1.33% | 1.79% | ss_cold |
+| core current change, 1.62 to 1.98 V | ≤ 2% | 1.34% | 1.79% | ss_cold |
 | supply current less the outputs, tt only | ≤ 210 uA | 153.6 uA | | |
 | self-bias loop gain, peak | ≤ 0.8 | 0.53 | 0.59 | ss_hot |
 | Verilog-A model against the transistors | ≤ 3% | not built | | |
 
-The mismatch rows run on the tt, ss_cold and ff_cold processes. Of the stretch rows, the 1.5 V Monte Carlo rows are met (worst −3.82% for ISNKH at ss_cold, least core current 25.7 uA) and the 0.5% line row is not (1.79%). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
+The core current is 40.43 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 1.5 V Monte Carlo rows are met (worst −3.82% for ISNKH at ss_cold, least core current 25.7 uA) and the 0.5% line row is not (1.79%). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
