@@ -129,9 +129,10 @@ on ``signoff/pending``.
    * - 13
      - With K = 4 and L = 4 um the line figure reached 2.47% at ss_cold and
        ff_cold against 2%, because M2's drain follows VDD through VBP.
-       Doubling K changes the core, so its cases were worked again: IR rises
-       to about 0.12 V at tt, which still leaves M2 saturated under VBP at
-       ss_cold, and the loop gain stays near 0.6.
+       Doubling K changes the core, so its cases were worked again. IR rises
+       to about 0.12 V at tt, and with VBP at 0.49 V at ss_cold M2 keeps about
+       0.4 V of VDS. The loop gain was run again at every corner and reads
+       0.49 to 0.59.
      - serious
      - K = 8, which halves the core current's sensitivity to M2's output
        conductance.

@@ -4,7 +4,7 @@
 .subckt sevmir_bank VDD VSS PD VBP VCP VCN ISNK1X ISNK2X ISNKH ISRC3X
 
 * NMOS reference, one PMOS unit into two cascoded NMOS units
-* NMOS units run at about 0.065 V of overdrive, so the sinks comply down to 0.45 V at ss and 125 C.
+* NMOS units of 120 um2 run at low overdrive, so the sinks comply down to 0.45 V at ss and 125 C.
 xpr pr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=400.58 ps=400.58
 xprc VBB VCP pr VDD sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=400.58 ps=400.58
 xnr1c VBB VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58

@@ -13,7 +13,7 @@ xmnb nb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=3.58 ps=3
 * VCP branch, PMOS stack on a low-overdrive sink
 xmpt pt VCP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 xmpd VCP VCP pt VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=100.58 ps=100.58
-* VCP sits near 0.2 V at ss and -40 C, so this sink must saturate below 0.1 V.
+* VCP falls to about 0.36 V at ss, -40 C and 1.62 V, so this sink runs at low overdrive to stay saturated.
 xmsk VCP vlo VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=40.58 ps=40.58
 
 * sink gate branch, uncascoded so that it runs before VCP exists
