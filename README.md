@@ -5,7 +5,7 @@ sevmir is a self-biased constant-gm bias macro for the 1.8 V devices of SKY130, 
 ```
  PD ──►┌──────────┐ kick ──► VBN ┌──────────┐   VBP    ┌──────────┐ VCN, VCP ──► exported
        │ start-up │◄── sense ─── │   core   │────────►│ bias gen │───────┐
-       └──────────┘   (VBP)      │ M1 : 8·M2│         └──────────┘       ▼
+       └──────────┘   (VBP)      │M1:M2 1:8 │         └──────────┘       ▼
                                  │ R, PMOS  │   VBP    ┌──────────┐ ISNK1X ISNK2X
                                  │ cascode  │────────►│   bank   │ ISNKH  ISRC3X
                                  └──────────┘         └──────────┘
