@@ -65,7 +65,8 @@ on ``signoff/pending``.
        1.62 V and 0.24 V at 1.5 V.
      - serious
      - Budget restated. The mirror units were made 400 um2 at L = 1 um, so
-       their VSG is about 1.14 V at ss and -40 C.
+       their VSG is about 1.14 V at 40 uA at ss and -40 C (plain ngspice DC
+       sweep of one unit).
      - ``function`` and ``mc_*`` rows at ss_cold, with VBP printed by the
        function bench as ``vbp_v``. The 1.5 V case is the stretch ``mc15_*``
        rows.
@@ -129,10 +130,11 @@ on ``signoff/pending``.
    * - 13
      - With K = 4 and L = 4 um the line figure reached 2.47% at ss_cold and
        ff_cold against 2%, because M2's drain follows VDD through VBP.
-       Doubling K changes the core, so its cases were worked again. IR rises
-       to about 0.12 V at tt, and with VBP at 0.49 V at ss_cold M2 keeps about
-       0.4 V of VDS. The loop gain was run again at every corner and reads
-       0.49 to 0.59.
+       Doubling K changes the core, so its cases were worked again on the
+       schematic. IR rises to about 0.12 V at tt (V(vr) in the line bench,
+       ``signoff sim``), and with VBP at 0.49 V at ss_cold (``vbp_v`` of the
+       function bench in the CI run) M2 keeps about 0.4 V of VDS. The loop
+       gain in the CI run reads 0.49 to 0.59 over the corners.
      - serious
      - K = 8, which halves the core current's sensitivity to M2's output
        conductance.
