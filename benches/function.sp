@@ -39,9 +39,9 @@ xrep rep sevmir_rreplica
 
 .control
 set num_threads=1
-save v(xdut.xcore.vr) v(rep) i(vdd) i(vp1) i(vp2) i(vph) i(vp3) v(vcn) v(vcp) v(xdut.vbn) v(xdut.vbp)
+save v(xdut.xcore.vr) v(rep) i(vdd) i(vp1) i(vp2) i(vph) i(vp3) v(vcn) v(vcp) v(xdut.vbn) v(xdut.vbp) v(xdut.vcm)
 run
-write function.raw v(xdut.xcore.vr) v(rep) i(vdd) i(vp1) i(vp2) i(vph) i(vp3) v(vcn) v(vcp) v(xdut.vbn) v(xdut.vbp)
+write function.raw v(xdut.xcore.vr) v(rep) i(vdd) i(vp1) i(vp2) i(vph) i(vp3) v(vcn) v(vcp) v(xdut.vbn) v(xdut.vbp) v(xdut.vcm)
 .endc
 
 .end

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sevmir_meas import figures, rawfile  # noqa: E402
 
 PROBES = {"1x": "vp1", "2x": "vp2", "half": "vph", "3x": "vp3"}
-NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)"}
+NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
 
 
 def main():

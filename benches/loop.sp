@@ -13,13 +13,14 @@ rpd pdin pd 5k
 
 * the blocks wired as in the top cell, except for vbn2
 xstartup vdd 0 pd pdb vbn vbp vcp sevmir_startup
-xcore vdd 0 pd pdb vbn vbn2 vbp vcp sevmir_core
-xbiasgen vdd 0 pd pdb vbp vcp vcn sevmir_biasgen
+xcore vdd 0 pd pdb vbn vbn2 vbp vcp vcm sevmir_core
+xbiasgen vdd 0 pd pdb vbp vcp vcn vcm sevmir_biasgen
 xbank vdd 0 pd vbp vcp vcn snk1 snk2 snkh src3 sevmir_bank
 cwvbn vbn 0 20f
 cwvbp vbp 0 40f
 cwvcp vcp 0 40f
 cwvcn vcn 0 30f
+cwvcm vcm 0 20f
 cwpd pd 0 15f
 cwpdb pdb 0 15f
 cwsnk1 snk1 0 20f

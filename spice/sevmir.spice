@@ -4,8 +4,8 @@
 
 * M2's gates come out on their own core port, tied to VBN here.
 xstartup VDD VSS PD PDB VBN VBP VCP sevmir_startup
-xcore VDD VSS PD PDB VBN VBN VBP VCP sevmir_core
-xbiasgen VDD VSS PD PDB VBP VCP VCN sevmir_biasgen
+xcore VDD VSS PD PDB VBN VBN VBP VCP VCM sevmir_core
+xbiasgen VDD VSS PD PDB VBP VCP VCN VCM sevmir_biasgen
 xbank VDD VSS PD VBP VCP VCN ISNK1X ISNK2X ISNKH ISRC3X sevmir_bank
 
 * estimated wire loads, about 0.1 fF/um of routing
@@ -13,6 +13,7 @@ cwvbn VBN VSS 20f
 cwvbp VBP VSS 40f
 cwvcp VCP VSS 40f
 cwvcn VCN VSS 30f
+cwvcm VCM VSS 20f
 cwpd PD VSS 15f
 cwpdb PDB VSS 15f
 cwsnk1 ISNK1X VSS 20f

@@ -5,8 +5,8 @@
 
 * sense copy, a quarter of a core unit
 * The sense has its own VCP cascode, so it reports only current that has passed open cascodes.
-xms ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=100.58 ps=100.58
-xmsc sense VCP ps VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=100.58 ps=100.58
+xms ps VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=100.58 ps=100.58
+xmsc sense VCP ps VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=100.58 ps=100.58
 
 * always-on pull-down, under 1 uA at ff and -40 C
 * W = 0.42 um at L = 20 um gives NaN at zero bias in the ss models, so the stack uses 0.5 um.
