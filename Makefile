@@ -1,30 +1,61 @@
-# sevmir: benches, tests and sign-off
+# sevmir: benches, tests, layout and sign-off
 
 CONFIG = signoff/sevmir.toml
 PYTHON ?= python3
+SETUP = build/setup.stamp
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with KLayout's module, for the layout plot
+PYTHON_EXE ?= python3
+LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds
+PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: setup test function bench signoff lock ci
+.PHONY: setup test layout layout-plot function bench signoff lock ci crossings fingers
 
-setup:
-	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+# Python packages of the measurement scripts, installed once per build folder
+$(SETUP): requirements.txt
+	mkdir -p build
+	$(PIP) -r requirements.txt
+	touch $@
 
-test:
+setup: $(SETUP)
+
+test: $(SETUP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-function:
+# the drawn start-up and core, one GDS each
+# Magic exits 0 even when its script stops, so the GDS files are checked.
+$(LAYOUT): layout/sevmir_layout.tcl
+	mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sevmir_layout.tcl </dev/null
+	test -s build/layout/sevmir_startup.gds && test -s build/layout/sevmir_core.gds
+
+layout: $(LAYOUT)
+
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_layout.py
+
+function: $(SETUP) $(LAYOUT)
 	signoff sim $(CONFIG) function --corner tt --samples 0
 
 # one bench at one corner, for example: make bench BENCH=ratio CORNER=ss_hot
 BENCH ?= function
 CORNER ?= tt
-bench:
+bench: $(SETUP) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff:
-	signoff run $(CONFIG)
+signoff: $(SETUP) $(LAYOUT)
+	for config in signoff/sevmir.toml signoff/sevmir_core.toml; do signoff run $$config || exit 1; done
 
 lock:
 	signoff lock
 
 ci:
 	bash .ci/run
+
+# longer runs outside CI, recorded in doc/
+crossings: $(SETUP)
+	$(PYTHON) sweeps/crossings.py
+
+fingers:
+	signoff sim sweeps/fingers.toml fingers --corner tt --samples 200 --at vdd=1.62 --at temp=-40
