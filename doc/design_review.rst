@@ -10,9 +10,16 @@ the specification.
 
 "Covered by" names a test of ``tests/``, a row of ``signoff/sevmir.limits.toml``
 run by ``signoff run signoff/sevmir.toml``, or a planted fault of
-``signoff/sevmir.toml``. Everything listed as covered runs in CI on the
-schematic. Where the cover needs a part that does not exist yet, the part is
-on ``signoff/pending``.
+``signoff/sevmir.toml`` or ``signoff/sevmir_core.toml``. Everything listed
+as covered runs in CI, with the start-up and the core drawn and extracted
+(capacitance only) and the bias generator and bank on the schematic. Where
+the cover needs a part that does not exist yet, the part is on
+``signoff/pending``.
+
+Rows 1 to 13 come from the first review of the plan, before any design work.
+Rows 14 to 21 come from a second review, held once the whole macro met every
+binding row but the model's on the schematic, and row 22 from the work that
+followed it.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +146,89 @@ on ``signoff/pending``.
      - K = 8, which halves the core current's sensitivity to M2's output
        conductance.
      - ``line``, ``loop_gain`` and ``function`` rows at every corner.
+   * - 14
+     - A fingered PMOS is not its single-finger copy: at tt, -40 C and the
+       same VSG, eight 50 um fingers carry about 2% more than one 400 um
+       device through the kit's narrow-width term, so a fingered M3 copied by
+       single-finger bank units moves every ratio. With only M3 and M4 in
+       fingers the function bench read -1.6% at tt and -2.1% at ss_cold.
+     - serious
+     - Every device is written with the layout's finger geometry, and every
+       PMOS on VBP or VCP, drawn or not, uses M3's 50 um finger (``nf=8``
+       for a unit, ``nf=2`` for a quarter unit). One ``nf=8`` instance and
+       eight repeated fingers gave a standard deviation of 0.318 and
+       0.322 uA over 200 seeds (``make fingers``), so the bank uses ``nf=``.
+     - ``function_typical``, ``function`` and ``ratio_*`` rows at every
+       corner, on the extracted core in CI; the README gives the schematic
+       and extracted figures side by side. ``make fingers`` (outside CI).
+   * - 15
+     - The power-down fault might stop acting once the core is drawn, since
+       a patch to a drawn cell's schematic no longer reaches the simulation.
+     - checked, not a fault
+     - ``pd_clamps_open`` rewires the PD and PDB ports in the top cell, which
+       stays a schematic, so it still acts.
+     - the faults check of ``signoff run signoff/sevmir.toml``, run with the
+       layout keys in.
+   * - 16
+     - The model is fitted again in every run, so a model with a wrong 2x
+       ratio typed in, or an ISNK2X built of three units, still passes
+       ``model_agreement``, which judges ISNK1X.
+     - serious
+     - The model bench is to print the compiled model's own ratio error of
+       each output, with the 2x one held to +-3% (``model_ratio_2x``) and the
+       same patch planted against the function bench's ratio row and
+       ``model_ratio_2x``.
+     - pending: the model is not built (``model`` and ``faults`` on
+       ``signoff/pending``).
+   * - 17
+     - The start-up's sense pair cannot sit in the core's n-well: two leaf
+       cells share no shapes, so its body would be an untapped net.
+     - serious
+     - The sense pair has its own n-well and VDD tap in ``sevmir_startup``.
+       It need not match the core: 6.7 to 10 uA face a pull-down of at most
+       0.81 uA.
+     - LVS of both cells in ``signoff/sevmir_core.toml``.
+   * - 18
+     - A shorted resistor segment raises the core current by about a third,
+       past 100 uA only at ss_hot, so ``core_drawn`` would see it at one
+       corner only.
+     - minor
+     - Layout faults are aimed at LVS, which compares the merged series
+       length of the resistor and every connection of the core.
+     - the layout faults of ``signoff/sevmir_core.toml``: ``vr_via_dropped``
+       (the via between the vr wire and the first segment left out) and
+       ``resistor_segment_shorted`` (a metal1 strap across one segment).
+   * - 19
+     - Nothing in CI shows that the start-up does its job. With the pull-in's
+       gate tied to VSS on a copy, the powerup bench printed 70 us and
+       1,060 us (the run lengths) at tt, ss_cold and ff_cold.
+     - minor
+     - That slip is planted, in the drawn start-up and its schematic.
+     - planted fault ``pullin_gate_grounded``, aimed at
+       ``startup_ramp_10us``.
+   * - 20
+     - Every output peaks at 2.9 to 3.0 times its final current for about
+       0.2 us after the pull-in fires (function bench at tt).
+     - minor
+     - No limit in the specification. The datasheet is to state each
+       output's peak over its final value.
+     - pending: ``datasheet`` on ``signoff/pending``.
+   * - 21
+     - The line row's margin was thin: 1.79% at ss_cold against 2%, and the
+       stretch row asks for 0.5%, because M2's drain follows VDD through VBP.
+     - minor
+     - An NMOS cascode on each M2 unit with its gate on VCM, a fourth bias
+       generator branch that tracks V(vr) (design notes, attempt 6 of the
+       line regulation note). The line figure fell to 0.11% at ss_cold on
+       the schematic.
+     - ``line`` and ``line_stretch`` rows at every corner.
+   * - 22
+     - VCM is made from a copy of the core current, so with the cascode in
+       place the core stayed at zero after both ramps and after a PD release
+       (70 us, 1,060 us and 130 us, the run lengths, at tt and ss_cold).
+     - serious
+     - A PD-gated pull-up of two 0.5/20 um pfets in series lifts VCM by a
+       fraction of a microamp until the core runs.
+     - ``startup_ramp_10us``, ``startup_ramp_1ms`` and
+       ``startup_pd_release`` at every corner; ``mc_start`` over 200 seeds
+       on each of three processes.

@@ -5,13 +5,13 @@ sevmir is a self-biased constant-gm bias macro for the 1.8 V devices of SKY130, 
 ```
  PD ──►┌──────────┐ kick ──► VBN ┌──────────┐   VBP    ┌──────────┐ VCN, VCP ──► exported
        │ start-up │◄── sense ─── │   core   │────────►│ bias gen │───────┐
-       └──────────┘   (VBP)      │M1:M2 1:8 │         └──────────┘       ▼
+       └──────────┘   (VBP)      │M1:M2 1:8 │◄── VCM ─└──────────┘       ▼
                                  │ R, PMOS  │   VBP    ┌──────────┐ ISNK1X ISNK2X
-                                 │ cascode  │────────►│   bank   │ ISNKH  ISRC3X
+                                 │ cascodes │────────►│   bank   │ ISNKH  ISRC3X
                                  └──────────┘         └──────────┘
 ```
 
-M1 is one NMOS unit and M2 eight, with the resistor in M2's source. A cascoded PMOS mirror forces equal branch currents, so that in strong inversion I = 2(1 − 1/√K)²/(μCox·(W/L)·R²) with K = 8. The start-up senses a cascoded copy of the core current and lifts VBN until that current flows. The bias generator makes the wide-swing cascode gates VCN and VCP from three 10 uA branches, and the bank copies the core's PMOS unit into every output.
+M1 is one NMOS unit and M2 eight, with the resistor in M2's source. A cascoded PMOS mirror forces equal branch currents, so that in strong inversion I = 2(1 − 1/√K)²/(μCox·(W/L)·R²) with K = 8. Each M2 unit has an NMOS cascode whose gate VCM tracks V(vr), so that M2's drain no longer follows VDD through VBP. The start-up senses a cascoded copy of the core current and lifts VBN until that current flows. The bias generator makes the wide-swing cascode gates VCN and VCP and the core's VCM from four 10 uA branches, and the bank copies the core's PMOS unit into every output. Every PMOS on VBP or VCP is built of 50 um fingers, as M3 and M4 are drawn.
 
 ## Ports
 
@@ -31,32 +31,37 @@ The subcircuit is `sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP` in `spi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/sevmir.toml`, the run that CI makes. Each bench runs at the five corners of the table after this one, and each row is judged at every corner unless it says otherwise. "Worst" is the worst value over those corners.
+The start-up and the core are drawn (`layout/sevmir_layout.tcl`); the bias generator and the bank are schematics. Each figure below comes from one of two runs made on 2026-12-25, on the same netlists apart from the two drawn cells:
 
-| Row | Limit | tt | Worst | At |
-|---|---|---|---|---|
-| ISNK1X on its load, tt only | 38 to 42 uA | 40.42 uA | | |
-| worst ratio error, outputs on their loads | ±3% | −0.03% | −0.12% | ss_cold |
-| ISNK1X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.66% | ff_cold |
-| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.65% | ff_cold |
-| ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.66% | ff_cold |
-| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.06% | −0.11% | ff_hot |
-| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 32.3 to 51.3 uA | 26.5 and 68.2 uA | ff_cold, ss_hot |
-| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | | −3.50% | ss_cold |
-| ISNK2X mismatch, same condition | ±5% | | −3.33% | ss_cold |
-| ISNKH mismatch, same condition | ±5% | | −3.79% | ss_cold |
-| ISRC3X mismatch, same condition | ±5% | | −2.25% | ss_cold |
-| least core current of 200 seeds, same condition | ≥ 16 uA | | 25.9 uA | ff_cold |
-| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
-| start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
-| start-up after PD release | ≤ 20 us | 0.02 us | 0.78 us | ss_cold |
-| ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | ff_hot |
-| core current change, 1.62 to 1.98 V | ≤ 2% | 1.34% | 1.79% | ss_cold |
-| supply current less the outputs, tt only | ≤ 210 uA | 153.6 uA | | |
-| self-bias loop gain, peak | ≤ 0.8 | 0.53 | 0.59 | ss_hot |
-| Verilog-A model against the transistors | ≤ 3% | not built | | |
+- **extracted**: `signoff run signoff/sevmir.toml`, the run that CI makes, with the start-up and core extracted by Magic (capacitance only). The decks it simulated (`build/signoff/sevmir/spec/*/*/cells.spice`) hold those two cells as extracted; signoff's own table marks every row "met on the schematic".
+- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop --schematic --out build/signoff/schematic`, every bench on the schematics of all four blocks.
 
-The core current is 40.43 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 1.5 V Monte Carlo rows are met (worst −3.82% for ISNKH at ss_cold, least core current 25.7 uA) and the 0.5% line row is not (1.79%). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
+Each bench runs at the five corners of the second table, and each row is judged at every corner unless it says otherwise. "Worst" is the worst value over those corners, and "at" names the corner of the extracted worst. No row moved by more than a tenth of its margin between the two columns. The mismatch rows differ by up to 0.22 points: the extracted core has one device for each finger, each with its own mismatch draw, where the schematic draws once for each `nf=8` unit, so the two runs use different samples, and with 200 seeds a 3σ figure scatters by about 5% of itself (0.18 points here).
+
+| Row | Limit | tt, schematic | tt, extracted | Worst, schematic | Worst, extracted | At |
+|---|---|---|---|---|---|---|
+| ISNK1X on its load, tt only | 38 to 42 uA | 39.76 uA | 39.76 uA | | | |
+| worst ratio error, outputs on their loads | ±3% | −0.03% | −0.03% | −0.11% | −0.16% | ff_cold |
+| ISNK1X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
+| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
+| ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
+| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.04% | −0.04% | −0.10% | −0.16% | ff_hot |
+| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 31.9 to 50.4 uA | 31.9 to 50.4 uA | 26.2 and 67.3 uA | 26.2 and 67.3 uA | ff_cold, ss_hot |
+| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.52% | −3.57% | −3.59% | −3.72% | ff_cold |
+| ISNK2X mismatch, same condition | ±5% | −3.50% | −3.49% | −3.56% | −3.63% | ff_cold |
+| ISNKH mismatch, same condition | ±5% | −3.66% | −3.70% | −3.74% | −3.85% | ff_cold |
+| ISRC3X mismatch, same condition | ±5% | −2.31% | −2.44% | −2.33% | −2.55% | ff_cold |
+| least core current of 200 seeds, same condition | ≥ 16 uA | | | 25.4 uA | 25.3 uA | ff_cold |
+| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.18 us | 1.20 us | 2.23 us | 2.30 us | ss_cold |
+| start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | 0 us | 0 us | every corner |
+| start-up after PD release | ≤ 20 us | 2.39 us | 2.49 us | 4.35 us | 4.55 us | ss_cold |
+| ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 6.8 MOhm | 4.8 MOhm | 4.8 MOhm | ff_hot |
+| core current change, 1.62 to 1.98 V | ≤ 2% | 0.074% | 0.074% | 0.125% | 0.125% | ff_cold |
+| supply current less the outputs, tt only | ≤ 210 uA | 161.0 uA | 161.0 uA | | | |
+| self-bias loop gain, peak | ≤ 0.8 | 0.54 | 0.54 | 0.60 | 0.60 | ss_hot |
+| Verilog-A model against the transistors | ≤ 3% | not built | | | | |
+
+The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.125% at ff_cold, both columns) and the 1.5 V Monte Carlo rows are met (extracted: worst −3.89% for ISNKH at ff_cold, least core current 25.3 uA; schematic: −3.77% at ss_cold, 25.4 uA). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -66,27 +71,41 @@ The core current is 40.43 uA at tt and 27 C. The mismatch rows run on the tt, ss
 | ss_hot | ss | 1.98 V | 125 C | low |
 | ff_cold | ff | 1.98 V | −40 C | high |
 
-What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. The design review of the plan is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The drawn cells, from `signoff run signoff/sevmir_core.toml` (DRC, LVS, extraction and the `core_drawn` row, the core current of the extracted start-up and core after a VDD ramp: 26.2 to 67.3 uA over the five corners, against 16 to 100 uA):
+
+| Cell | Bounding box (GDS) | Area (signoff) |
+|---|---|---|
+| `sevmir_startup` | 47.03 × 82.13 um | 3,862 um² |
+| `sevmir_core` | 67.00 × 194.53 um | 13,033 um² |
+
+The layout script prints the centroids of its own placement: M1 and M2 both at (33.600, 35.415) um and M3 and M4 both at (33.600, 166.680) um, offset (0, 0) for both pairs. A plot of the drawn core is `doc/sevmir_core_layout.png`.
+
+The function and powerup benches were also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI); every one met its rows, and the table is `doc/crossings.rst`.
+
+What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
-The project needs ngspice (45 was used), Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice (45 was used), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
-make setup       # python3 -m pip install -r requirements.txt
-make function    # the function bench at tt
+make function    # the function bench at tt, on the drawn start-up and core
 make test        # the measurement tests (python3 -m pytest tests)
 ```
 
-`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make signoff` runs the whole sign-off, and `make ci` runs what CI runs (`.ci/run`).
+Both commands install the Python packages of `requirements.txt` first (`make setup` does only that), and `make function` builds the layout with Magic.
+
+`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make layout` draws the start-up and core into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png`, `make signoff` runs both sign-off configurations, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst` and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the top cell and its four blocks |
-| `benches/` | ngspice testbenches, their client loads (`loads.spice`) and their post-processing scripts |
+| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, and `core.sp` for the drawn cells), their client loads (`loads.spice`) and their post-processing scripts |
 | `sevmir_meas/` | measurement code: raw-file reader, compliance window and worst pick, settling time, bench figures |
 | `tests/` | pytest tests of the measurement code, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations (`sevmir.toml` for the macro, `sevmir_core.toml` for the drawn cells), their locked limits and the pending list |
+| `layout/` | the Magic script that draws the start-up and core, and the script of the layout plot |
+| `sweeps/` | runs outside CI: the crossings and the finger comparison |
+| `doc/` | design review, design notes, the crossings table and the layout plot |
