@@ -7,9 +7,10 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
 PYTHON_EXE ?= python3
 LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds
+MODEL = build/model/sevmir.osdi
 PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: setup test layout layout-plot function bench signoff lock ci crossings fingers
+.PHONY: setup test layout layout-plot model plots function bench signoff lock ci crossings fingers
 
 # Python packages of the measurement scripts, installed once per build folder
 $(SETUP): requirements.txt
@@ -32,6 +33,13 @@ $(LAYOUT): layout/sevmir_layout.tcl
 
 layout: $(LAYOUT)
 
+# the Verilog-A model, compiled by OpenVAF
+$(MODEL): model/sevmir.va
+	mkdir -p build/model
+	openvaf model/sevmir.va -o $@
+
+model: $(MODEL)
+
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py
 
@@ -41,10 +49,10 @@ function: $(SETUP) $(LAYOUT)
 # one bench at one corner, for example: make bench BENCH=ratio CORNER=ss_hot
 BENCH ?= function
 CORNER ?= tt
-bench: $(SETUP) $(LAYOUT)
+bench: $(SETUP) $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: $(SETUP) $(LAYOUT)
+signoff: $(SETUP) $(LAYOUT) $(MODEL)
 	for config in signoff/sevmir.toml signoff/sevmir_core.toml; do signoff run $$config || exit 1; done
 
 lock:
@@ -52,6 +60,12 @@ lock:
 
 ci:
 	bash .ci/run
+
+# the datasheet's plots and table, from the last 'make signoff'
+# matplotlib is needed here only, so it is not in requirements.txt.
+plots: $(SETUP) $(MODEL)
+	$(PIP) -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
 
 # longer runs outside CI, recorded in doc/
 crossings: $(SETUP)
