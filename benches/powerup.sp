@@ -38,9 +38,9 @@ xrep rep sevmir_rreplica
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.xcore.vr) v(rep)
+save v(vdd) v(xdut.xcore.vr) v(rep) i(vp1) i(vp2) i(vph) i(vp3)
 run
-write powerup.raw v(vdd) v(xdut.xcore.vr) v(rep)
+write powerup.raw v(vdd) v(xdut.xcore.vr) v(rep) i(vp1) i(vp2) i(vph) i(vp3)
 .endc
 
 .end

@@ -34,6 +34,13 @@ def powerup(folder):
     vdd = plot.vector("v(vdd)").real[-1]
     tramp = spice_number(os.environ["SIGNOFF_TRAMP"])
     crossing = settle.crossing_time(tramp, vdd)
+    # each output's peak over its final current, for the datasheet (no row holds it)
+    # A macro that never started has no peak, and its settling time fails the row below.
+    for name, probe in (("1x", "vp1"), ("2x", "vp2"), ("half", "vph"), ("3x", "vp3")):
+        try:
+            print(f"peak_{name} = {figures.peak_ratio(plot.vector(f'i({probe})').real):.6g}")
+        except ValueError as error:
+            print(f"no peak_{name}: {error}", file=sys.stderr)
     return settle.settling_time(time, core_current(plot), crossing)
 
 

@@ -45,3 +45,18 @@ def ratio_errors(outputs, core):
         raise ValueError(f"outputs must be exactly {sorted(RATIOS)}, got {sorted(outputs)}")
     errors = {name: float(compliance.ratio_error_pct(outputs[name], core, RATIOS[name])) for name in RATIOS}
     return errors, compliance.worst_signed(list(errors.values()))
+
+
+def peak_ratio(current, least_final=1e-6):
+    """Largest value of an output current over its last value, the final current.
+
+    An output that ends under least_final never started, and raises ValueError
+    rather than give a meaningless ratio.
+    """
+    current = np.asarray(current, dtype=float).ravel()
+    if current.size < 2 or not np.all(np.isfinite(current)):
+        raise ValueError("an output waveform needs at least 2 finite points")
+    final = current[-1]
+    if final < least_final:
+        raise ValueError(f"final current {final:g} A is under {least_final:g} A")
+    return float(current.max() / final)

@@ -47,3 +47,18 @@ def test_ratio_errors_worst_in_both_orders():
 def test_ratio_errors_need_every_output():
     with pytest.raises(ValueError):
         figures.ratio_errors({"1x": 40e-6}, 40e-6)
+
+
+def test_peak_ratio_of_overshoot():
+    # 40 uA final, 118 uA peak
+    wave = [0, 118e-6, 60e-6, 41e-6, 40e-6]
+    assert figures.peak_ratio(wave) == pytest.approx(2.95, rel=1e-12)
+
+
+def test_peak_ratio_without_overshoot_is_one():
+    assert figures.peak_ratio([0, 20e-6, 40e-6]) == pytest.approx(1.0)
+
+
+def test_peak_ratio_rejects_dead_output():
+    with pytest.raises(ValueError):
+        figures.peak_ratio([0, 1e-9, 2e-9])
