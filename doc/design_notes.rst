@@ -113,3 +113,24 @@ over 200 seeds (tt, -40 C, 1.62 V, VSG 1.14 V). The standard deviations were
 0.318 uA on 50.4 uA for ``nf=8``, 0.322 uA for the repeated fingers and
 0.284 uA on 49.2 uA for the wide device, so ``nf=`` keeps the mismatch of
 separate fingers and the bank units use it.
+
+Model fit with a negative output conductance
+--------------------------------------------
+
+The first model fit solved every output's ratio, knee and conductance
+together over the whole sweep from 0 V. The knee region, where the current
+falls by a third within 0.1 V, outweighed the flat part, and every output came
+out with a negative conductance (-0.13 uS for ISNK1X at tt). The fit now
+solves the ratio and the conductance from the points at or above the 0.45 V
+compliance edge and the knee from all points, and repeats the two steps.
+ISNK1X then agrees with the transistors within 0.11 to 0.13% at the five
+corners (model bench, extracted core).
+
+Start-up fault hidden by the overshoot figure
+---------------------------------------------
+
+When the powerup bench first printed each output's peak over its final
+current, a dead macro made that figure raise an error, so the bench gave no
+value at all and the planted ``pullin_gate_grounded`` fault was not caught
+(``signoff run``, faults check). A dead output now prints no peak, and the
+settling time still reports the run length and fails the row.

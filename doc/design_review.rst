@@ -174,12 +174,15 @@ followed it.
        ratio typed in, or an ISNK2X built of three units, still passes
        ``model_agreement``, which judges ISNK1X.
      - serious
-     - The model bench is to print the compiled model's own ratio error of
-       each output, with the 2x one held to +-3% (``model_ratio_2x``) and the
-       same patch planted against the function bench's ratio row and
-       ``model_ratio_2x``.
-     - pending: the model is not built (``model`` and ``faults`` on
-       ``signoff/pending``).
+     - The model bench prints the compiled model's own ratio error of each
+       output against its nominal multiple of ISNK1X, and the project's row
+       ``model_ratio_2x`` holds the 2x one to +-3%. With ISNK2X of three units
+       the model's 2x ratio went from -0.001% to -25.0% at tt while
+       ``model_agreement`` still read 0.116% (fault runs of
+       ``signoff run signoff/sevmir.toml``).
+     - planted faults ``bank_2x_three_units`` (aimed at ``function_ratio``)
+       and ``bank_2x_three_units_model`` (aimed at ``model_ratio_2x``), one
+       patch.
    * - 17
      - The start-up's sense pair cannot sit in the core's n-well: two leaf
        cells share no shapes, so its body would be an untapped net.
@@ -208,11 +211,14 @@ followed it.
        ``startup_ramp_10us``.
    * - 20
      - Every output peaks at 2.9 to 3.0 times its final current for about
-       0.2 us after the pull-in fires (function bench at tt).
+       0.2 us after the pull-in fires (function bench at tt, before the M2
+       cascode). With the cascode and the extracted core the peak after a
+       10 us ramp is 2.6 to 9.3 times over the five corners.
      - minor
-     - No limit in the specification. The datasheet is to state each
-       output's peak over its final value.
-     - pending: ``datasheet`` on ``signoff/pending``.
+     - No limit in the specification. The powerup bench prints each output's
+       peak over its final current (``peak_1x`` and the like, no row), and
+       the datasheet states it in its application notes.
+     - powerup bench figures; ``doc/datasheet.rst``.
    * - 21
      - The line row's margin was thin: 1.79% at ss_cold against 2%, and the
        stretch row asks for 0.5%, because M2's drain follows VDD through VBP.

@@ -1,0 +1,265 @@
+sevmir datasheet
+================
+
+sevmir is a self-biased constant-gm bias macro for the 1.8 V devices of
+SKY130. A beta-multiplier core sets about 40 uA with a res_high_po resistor,
+and a cascoded mirror bank copies it into three NMOS sinks (40, 80 and 20 uA)
+and one PMOS source (120 uA). It needs no reference, no clock and no trim, and
+it runs from 1.62 to 1.98 V and from -40 to 125 C. We place one under every
+amplifier, with each sink feeding a differential-pair tail and the source
+feeding a PMOS-input stage. The cascode gate voltages VCN and VCP are exported
+so that clients can cascode their own devices to match.
+
+::
+
+    PD ──►┌──────────┐ kick ──► VBN ┌──────────┐   VBP    ┌──────────┐ VCN, VCP ──► exported
+          │ start-up │◄── sense ─── │   core   │────────►│ bias gen │───────┐
+          └──────────┘   (VBP)      │M1:M2 1:8 │◄── VCM ─└──────────┘       ▼
+                                    │ R, PMOS  │   VBP    ┌──────────┐ ISNK1X ISNK2X
+                                    │ cascodes │────────►│   bank   │ ISNKH  ISRC3X
+                                    └──────────┘         └──────────┘
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Nominal
+     - Range
+   * - VDD
+     - supply
+     - 1.8 V
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - PD
+     - input
+     - low runs, high powers down
+     - CMOS levels of VDD
+   * - ISNK1X
+     - sink
+     - 40 uA
+     - 0.45 V to VDD
+   * - ISNK2X
+     - sink
+     - 80 uA
+     - 0.45 V to VDD
+   * - ISNKH
+     - sink
+     - 20 uA
+     - 0.45 V to VDD
+   * - ISRC3X
+     - source
+     - 120 uA
+     - 0 V to VDD - 0.45 V
+   * - VCN
+     - output
+     - NMOS cascode gate, about 0.82 V
+     - gate loads only
+   * - VCP
+     - output
+     - PMOS cascode gate, about 1.21 V below VDD
+     - gate loads only
+
+The subcircuit is ``sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP``.
+The start-up and core are drawn (``sevmir_startup``, 47.0 x 82.1 um, and
+``sevmir_core``, 67.0 x 194.5 um, 16,900 um2 together). The bias generator
+and bank are schematics so far.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed below with its limit. The rows on
+transistors were simulated with the start-up and core extracted from their
+layout (capacitance only) and the bias generator and bank as schematics. The
+model rows compare the Verilog-A model with those same transistors. The five
+corners are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_hot
+     - ss
+     - 1.98 V
+     - 125 C
+     - low
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+and the core current row also runs each corner's process at both supply and
+both temperature ends. The mismatch rows draw 200 seeds at 1.62 V and -40 C
+on the tt, ss and ff processes of tt, ss_cold and ff_cold.
+
+.. include:: characteristics.rst
+
+The function and powerup benches were also run on the schematic at all 33
+crossings of the specification's ranges (``make crossings``), and every one
+met its rows. That table is in ``doc/crossings.rst``.
+
+Typical curves
+--------------
+
+.. figure:: core_temperature.png
+
+   ISNK1X at 0.9 V over temperature at 1.8 V. Lines are the compiled model with
+   each corner's fitted parameters, points are the model bench's transistor
+   runs (extracted core) at the same corner.
+
+The model is what it is for here, since a fine temperature sweep of every
+corner on transistors would be too long for CI. The output rises by about
+58% from -40 to 125 C at tt (31.9 to 50.4 uA), which is the constant-gm
+behaviour explained below.
+
+.. figure:: core_supply.png
+
+   ISNK1X over supply at 27 C, as a change from its value at 1.8 V. Model
+   (lines) and transistors (points), as above.
+
+The supply coefficient is about 0.22%/V, so the whole supply range moves the
+outputs by about 0.1%.
+
+.. figure:: ratio_compliance.png
+
+   Ratio error of each output against the core current over its output
+   voltage, transistors with the extracted core, from the model bench's sweep at
+   tt and ss_cold. The grey band is the specification's +-3%, and the line marks
+   the 0.45 V compliance edge.
+
+At tt every output is within 0.3% of its nominal ratio from 0.25 V up. Below
+that the cascode, and then the mirror device, leave saturation.
+
+.. figure:: powerup.png
+
+   The four outputs on their client loads after a 10 us VDD ramp at tt
+   (powerup bench, extracted core). The right panel enlarges the start.
+
+.. figure:: sevmir_core_layout.png
+
+   The drawn core. M1 sits at the centre of the eight M2 units with their
+   cascodes above, the resistor's four segments between two dummy bars below,
+   and the interdigitated PMOS mirror at the top.
+
+How it works
+------------
+
+The bipolar Widlar source (Graduate Entrance Analog Electronics from Zero,
+Lecture 11 (Part 1): Current-Source Circuits, section 5.3) sets its current
+from the difference of two base-emitter voltages across an emitter resistor,
+I R = VT ln(IREF/IO). SKY130's only NPN (npn_05v5) needs a deep n-well and
+comes in two fixed emitter sizes, and the macro is built from nfet_01v8,
+pfet_01v8 and res_high_po alone. So we take the same topology to MOS. M1 is
+one NMOS unit, M2 is eight with R in its source, and a PMOS mirror forces the
+two branch currents to be equal. M2 then needs less gate overdrive than M1,
+and the difference drops across R.
+
+In strong inversion the overdrive goes as the square root of the current,
+not as its logarithm. With K = 8 the loop settles where::
+
+    I = 2 (1 - 1/sqrt(K))^2 / (uCox (W/L) R^2),   gm1 = 2 (1 - 1/sqrt(K)) / R.
+
+The current depends on R and on mobility but not on the threshold voltage,
+and the transconductance of M1 (and of any client device of the same type at
+the same current density) is set by R alone. At tt and 27 C, V(vr) is
+0.122 V across R (about 3.08 kOhm) for 39.8 uA.
+
+The loop has a second solution at zero current, where every device is off.
+The start-up senses a cascoded copy of the core current and, while that copy
+is below the pull-down of a long device stack, lifts VBN through a pull-in
+device. Once the core runs, the sense copy (6.7 to 10 uA) outweighs the
+pull-down (at most 0.81 uA) and the pull-in shuts off. Without it the core
+stays dead, and a copy with the pull-in's gate grounded waits for the whole
+70 us and 1,060 us runs of the powerup bench.
+
+Every branch is cascoded to keep the ratios, and that is the tight part at
+1.62 V. At ss_cold (ss, -40 C, 1.62 V) the PMOS mirror needs about 1.13 V of
+VSG, which leaves VBP at 0.50 V, and VCP sits at 0.34 V (function bench
+figures ``vbp_v`` and ``vcp_v``). The PMOS units are 400 um2 at L = 1 um so
+that VSG stays that low, and VCP comes from a stack that runs its own sink at
+low overdrive, so that the sink stays saturated at 0.34 V. The NMOS sinks
+are 60/2 um mirror units under 30/0.5 um cascodes on VCN (0.81 V at
+ss_cold), which hold every sink within 0.3% of its ratio from 0.25 V up at
+tt, well inside the 0.45 V compliance edge. M2's drain would follow VDD through VBP, so each M2 unit has a
+cascode whose gate VCM is made from four times R at a quarter of the core
+current, and so tracks V(vr). The core current then moves by 0.06 to 0.13%
+from 1.62 to 1.98 V.
+
+Temperature enters through R and through the mobility. The resistor replica
+in the model bench reads 2,997, 3,078 and 3,253 Ohm per string at -40, 27
+and 125 C (tt), a TC of about +400 ppm/C below 27 C and +580 ppm/C above it.
+The product I R^2, which goes as 1/(uCox W/L), rises from 287 to 377 to
+533 uA kOhm^2 over the same points, so the effective mobility falls as
+roughly T^-1.1 to T^-1.2. The mobility term wins, and the current rises
+from 31.9 to 39.8 to 50.4 uA. gm1 = 2 (1 - 1/sqrt(8))/R, by contrast, falls
+by only 8% from -40 to 125 C, as R rises.
+
+Model
+-----
+
+``model/sevmir.va`` is a Verilog-A model of the whole macro with the same
+ports, compiled by OpenVAF (``make model``). Its core current is
+i0 (1 + tc1 dT + tc2 dT^2) (1 + kvdd (VDD - 1.8 V)). Each output is its ratio
+times that current, times a smooth compliance knee, plus its output
+conductance. VCN and VCP are fitted voltages, and PD takes every output to
+leakage through a smooth step. The model bench fits all of it at each corner
+to nine transistor runs (three temperatures by three supplies) and compares
+ISNK1X at points that the fit did not use. Its worst error was 0.11 to 0.13%
+over the five corners (model bench, extracted core). At tt the fit gave
+i0 = 39.77 uA, tc1 = 2,861 ppm/C, tc2 = -1.37 ppm/C2, kvdd = 0.22%/V and an
+ISNK1X output resistance of 11.8 MOhm. At ss_cold it gave 32.71 uA,
+2,746 ppm/C, -1.38 ppm/C2, 0.23%/V and 11.1 MOhm.
+
+Application notes
+-----------------
+
+The macro was simulated with each sink driving a differential-pair tail of
+two nfet_01v8 devices (20, 40 and 10 um wide at L = 0.5 um for ISNK1X,
+ISNK2X and ISNKH), the source driving a PMOS-input pair of two 100/0.5 um
+devices, and VCN and VCP driving client cascode gates. The clients run from
+their own supply, ramped with VDD.
+
+PD is active high and must be driven from a source of a few kOhm or less (the
+benches use 5 kOhm). With PD high the core current and every output are below
+1 nA at 27 C and below 3 nA at 125 C, and the supply current is below 0.4 uA
+at every corner (0.39 uA at ff_hot, pdrelease bench). After PD is released the
+core is back within 90% of its final current within 4.6 us at every corner.
+
+At power-up every output overshoots when the start-up fires. After a 10 us
+ramp the peak is 5.2 times the final current at tt, 4.5 to 4.6 times at
+ss_cold and 9.0 to 9.3 times at ff_cold (powerup bench, extracted core). At tt
+the outputs are above 110% of their final current for 0.13 us, with no
+ringing after it. A slow ramp (1 ms) gives no overshoot, because the core
+is already running when VDD crosses 1.62 V. A client that cannot take a short
+burst of several times its tail current should hold its own enable until the
+core has settled, at most 2.3 us after VDD crosses 1.62 V.
+
+The items that the project has not finished are printed by CI from
+``signoff/pending``. The bias generator and the bank are not drawn yet, so
+their figures come from the schematic with estimated wire loads.

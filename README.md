@@ -34,7 +34,7 @@ The subcircuit is `sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP` in `spi
 The start-up and the core are drawn (`layout/sevmir_layout.tcl`); the bias generator and the bank are schematics. Each figure below comes from one of two runs made on 2026-12-25, on the same netlists apart from the two drawn cells:
 
 - **extracted**: `signoff run signoff/sevmir.toml`, the run that CI makes, with the start-up and core extracted by Magic (capacitance only). The decks it simulated (`build/signoff/sevmir/spec/*/*/cells.spice`) hold those two cells as extracted; signoff's own table marks every row "met on the schematic".
-- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop --schematic --out build/signoff/schematic`, every bench on the schematics of all four blocks.
+- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop --schematic --out build/signoff/schematic`, every bench but the model's on the schematics of all four blocks.
 
 Each bench runs at the five corners of the second table, and each row is judged at every corner unless it says otherwise. "Worst" is the worst value over those corners, and "at" names the corner of the extracted worst. No row moved by more than a tenth of its margin between the two columns. The mismatch rows differ by up to 0.22 points: the extracted core has one device for each finger, each with its own mismatch draw, where the schematic draws once for each `nf=8` unit, so the two runs use different samples, and with 200 seeds a 3σ figure scatters by about 5% of itself (0.18 points here).
 
@@ -59,7 +59,8 @@ Each bench runs at the five corners of the second table, and each row is judged 
 | core current change, 1.62 to 1.98 V | ≤ 2% | 0.074% | 0.074% | 0.125% | 0.125% | ff_cold |
 | supply current less the outputs, tt only | ≤ 210 uA | 161.0 uA | 161.0 uA | | | |
 | self-bias loop gain, peak | ≤ 0.8 | 0.54 | 0.54 | 0.60 | 0.60 | ss_hot |
-| Verilog-A model against the transistors | ≤ 3% | not built | | | | |
+| Verilog-A model against the transistors, ISNK1X | ≤ 3% | not run | 0.114% | not run | 0.125% | ss_hot |
+| ISNK2X ratio error of the compiled model (the project's own row) | ±3% | not run | −0.001% | not run | −0.002% | ff_cold |
 
 The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.125% at ff_cold, both columns) and the 1.5 V Monte Carlo rows are met (extracted: worst −3.89% for ISNKH at ff_cold, least core current 25.3 uA; schematic: −3.77% at ss_cold, 25.4 uA). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
 
@@ -82,11 +83,13 @@ The layout script prints the centroids of its own placement: M1 and M2 both at (
 
 The function and powerup benches were also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI); every one met its rows, and the table is `doc/crossings.rst`.
 
-What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the extracted core and compares the compiled model with them (`doc/datasheet.rst`, section Model).
+
+The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
-The project needs ngspice (45 was used), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice (45 was used), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with numpy and pytest (and matplotlib for the datasheet's plots), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make function    # the function bench at tt, on the drawn start-up and core
@@ -95,17 +98,18 @@ make test        # the measurement tests (python3 -m pytest tests)
 
 Both commands install the Python packages of `requirements.txt` first (`make setup` does only that), and `make function` builds the layout with Magic.
 
-`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make layout` draws the start-up and core into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png`, `make signoff` runs both sign-off configurations, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst` and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
+`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make layout` draws the start-up and core into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png`, `make signoff` runs both sign-off configurations, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst` and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the top cell and its four blocks |
-| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, and `core.sp` for the drawn cells), their client loads (`loads.spice`) and their post-processing scripts |
-| `sevmir_meas/` | measurement code: raw-file reader, compliance window and worst pick, settling time, bench figures |
+| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, and `core.sp` for the drawn cells), the model bench (`model.py`), their client loads (`loads.spice`) and their post-processing scripts |
+| `sevmir_meas/` | measurement code: raw-file reader, compliance window and worst pick, settling time, bench figures, the model fit |
 | `tests/` | pytest tests of the measurement code, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`sevmir.toml` for the macro, `sevmir_core.toml` for the drawn cells), their locked limits and the pending list |
+| `model/` | the Verilog-A model |
 | `layout/` | the Magic script that draws the start-up and core, and the script of the layout plot |
 | `sweeps/` | runs outside CI: the crossings and the finger comparison |
-| `doc/` | design review, design notes, the crossings table and the layout plot |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design notes, the crossings table and the layout plot |
