@@ -105,6 +105,11 @@ def simulate(folder, what, temp, vdd, head, dut, saves, osdi=""):
     plot = [p for p in plots if "transient" in p.plotname.lower()]
     if not plot:
         raise BenchError(f"{what} at {temp} C, {vdd} V: no transient plot in run.raw")
+    # A run that stopped early would be read past its end as its last value.
+    end = plot[-1].vector("time")[-1]
+    if end < T_END * (1 - 1e-6):
+        raise BenchError(f"{what} at {temp} C, {vdd} V: the run ends at {end * 1e6:.4g} us, "
+                         f"before {T_END * 1e6:.4g} us")
     return plot[-1]
 
 

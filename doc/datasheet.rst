@@ -230,7 +230,7 @@ times that current, times a smooth compliance knee, plus its output
 conductance. VCN and VCP are fitted voltages, and PD takes every output to
 leakage through a smooth step. The model bench fits all of it at each corner
 to nine transistor runs (three temperatures by three supplies) and compares
-ISNK1X at points that the fit did not use. Its worst error was 0.11 to 0.13%
+ISNK1X at points that the fit did not use. Its worst error was 0.106 to 0.125%
 over the five corners (model bench, extracted core). At tt the fit gave
 i0 = 39.77 uA, tc1 = 2,861 ppm/C, tc2 = -1.37 ppm/C2, kvdd = 0.22%/V and an
 ISNK1X output resistance of 11.8 MOhm. At ss_cold it gave 32.71 uA,

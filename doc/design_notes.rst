@@ -123,7 +123,7 @@ falls by a third within 0.1 V, outweighed the flat part, and every output came
 out with a negative conductance (-0.13 uS for ISNK1X at tt). The fit now
 solves the ratio and the conductance from the points at or above the 0.45 V
 compliance edge and the knee from all points, and repeats the two steps.
-ISNK1X then agrees with the transistors within 0.11 to 0.13% at the five
+ISNK1X then agrees with the transistors within 0.106 to 0.125% at the five
 corners (model bench, extracted core).
 
 Start-up fault hidden by the overshoot figure
