@@ -248,14 +248,17 @@ their own supply, ramped with VDD.
 PD is active high and must be driven from a source of a few kOhm or less (the
 benches use 5 kOhm). With PD high the core current and every output are below
 1 nA at 27 C and below 3 nA at 125 C, and the supply current is below 0.4 uA
-at every corner (0.39 uA at ff_hot, pdrelease bench). After PD is released the
+at the five corners (0.39 uA at ff_hot, pdrelease bench). It rises with
+supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at that
+condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``). After PD is released the
 core is back within 90% of its final current within 4.6 us at every corner.
 
 At power-up every output overshoots when the start-up fires. After a 10 us
 ramp the peak is 5.2 times the final current at tt, 4.5 to 4.6 times at
 ss_cold and 9.0 to 9.3 times at ff_cold (powerup bench, extracted core). At tt
 the outputs are above 110% of their final current for 0.13 us, with no
-ringing after it. A slow ramp (1 ms) gives no overshoot, because the core
+ringing after it. A faster ramp gives a larger peak (10.4 to 10.6 times at
+ff_cold after a 1 us ramp, powerup bench with ``--at tramp=1u``). A slow ramp (1 ms) gives no overshoot, because the core
 is already running when VDD crosses 1.62 V. A client that cannot take a short
 burst of several times its tail current should hold its own enable until the
 core has settled, at most 2.3 us after VDD crosses 1.62 V.

@@ -19,7 +19,11 @@ the cover needs a part that does not exist yet, the part is on
 Rows 1 to 13 come from the first review of the plan, before any design work.
 Rows 14 to 21 come from a second review, held once the whole macro met every
 binding row but the model's on the schematic, and row 22 from the work that
-followed it.
+followed it. Rows 23 to 25 come from a review of the M2 cascode and its VCM
+branch, run on the macro with the extracted core once the model had landed.
+That review opened the loop at M2's gates and swept them at every process,
+both temperature ends and 1.5, 1.62 and 1.98 V, and found one crossing each
+time, at the operating point, so the VCM branch adds no second stable state.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +242,31 @@ followed it.
      - ``startup_ramp_10us``, ``startup_ramp_1ms`` and
        ``startup_pd_release`` at every corner; ``mc_start`` over 200 seeds
        on each of three processes.
+   * - 23
+     - M2's cascode has little headroom at ss, 125 C and 1.62 V (118 mV across
+       it against 93 mV of saturation voltage, gain 12.5, and 9.4 on the worst
+       of 20 seeds), and is in triode at 1.5 V when hot, while M2 itself has
+       0.42 V against 0.135 V. The triode device in the VCM stack drops 0.24 V
+       at -40 C and 0.42 V at 125 C, and M2's drain follows it.
+     - minor
+     - None for now. Every row is met, and the line figure at the hot corners
+       is 0.060% (ff_hot) and 0.062% (ss_hot), the best of the five. A VCM
+       stack with a smaller temperature coefficient (a wider, lower-overdrive
+       triode device) would give the cascode about 0.15 V more when hot.
+     - ``line``, ``line_stretch`` and ``loop_gain`` at every corner.
+   * - 24
+     - The comments on M2's headroom in the core and bias generator netlists
+       gave 0.15 to 0.2 V, where the review measured 0.15 to 0.29 V above the
+       saturation voltage and 0.2 to 0.42 V of VDS.
+     - minor
+     - Comments corrected to the measured range.
+     - none beyond the comments themselves.
+   * - 25
+     - The datasheet gave the power-down supply current as below 0.4 uA at
+       every corner, but at ff, 125 C and 1.98 V, a condition between the
+       five corners, it is 0.76 uA (pdrelease bench with ``--at vdd=1.98
+       --at temp=125``).
+     - minor
+     - The datasheet gives both figures and says which is which. The bench's
+       own power-down check (everything below 1 uA) still holds.
+     - ``startup_pd_release`` at every corner.

@@ -24,7 +24,8 @@ xmld vlo vlo VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=40.58 p
 
 * VCM branch, M2's cascode gate
 * A VCN-like stack sits on four times the core resistor at a quarter of its current,
-* so VCM tracks V(vr) and M2 keeps 0.15 to 0.2 V of VDS over the corners.
+* so VCM tracks V(vr). M2 keeps 0.2 to 0.42 V of VDS, the most when hot, where the
+* triode device drops most.
 xmma pm VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=100.58 ps=100.58
 xmmac VCM VCP pm VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=100.58 ps=100.58
 * two cascode units at twice their current, so the current density is theirs

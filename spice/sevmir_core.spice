@@ -18,7 +18,7 @@ xm2h vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98
 
 * M2 cascode, one unit over each M2 unit
 * VBP follows VDD, so without it M2's output conductance carries VDD into the current.
-* VCM holds M2's drain 0.15 to 0.2 V above its saturation voltage.
+* VCM holds M2's drain 0.15 to 0.29 V above its saturation voltage over the corners.
 xm2ca VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
 xm2cb VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
 xm2cc VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
