@@ -85,7 +85,7 @@ The function and powerup benches were also run on the schematic at all 33 crossi
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the extracted core and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. It is empty now, and both configurations end in `SIGNOFF PASS`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
