@@ -52,8 +52,10 @@ CORNER ?= tt
 bench: $(SETUP) $(LAYOUT) $(MODEL)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# every configuration in signoff/, as CI runs them
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: $(SETUP) $(LAYOUT) $(MODEL)
-	for config in signoff/sevmir.toml signoff/sevmir_core.toml; do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lock:
 	signoff lock

@@ -86,6 +86,10 @@ def sweep(vdd):
             f"{t1 + 5e-6} {VREF})")
 
 
+def run_folder(what, temp, vdd):
+    return f"{what}_{temp:g}C_{vdd:g}V"
+
+
 def simulate(folder, what, temp, vdd, head, dut, saves, osdi=""):
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(what=what, temp=temp, vdd=vdd, vcasp=round(vdd - 0.2, 4), head=head,
@@ -213,7 +217,7 @@ def main():
         head = TRANSISTOR_HEAD.format(header=header, netlist=netlist, root=ROOT)
         runs = []
         for kind, temp, vdd in conditions:
-            plot = simulate(out / f"transistors_{temp:g}C_{vdd:g}V", "transistors", temp, vdd,
+            plot = simulate(out / run_folder("transistors", temp, vdd), "transistors", temp, vdd,
                             head, TRANSISTOR_DUT, TRANSISTOR_SAVES)
             run = figures_of(plot, temp, vdd, transistor=True)
             run["kind"] = kind
@@ -229,7 +233,7 @@ def main():
         ratios = {}
         for run in runs:
             temp, vdd = run["temp"], run["vdd"]
-            plot = simulate(out / f"model_{temp:g}C_{vdd:g}V", "model", temp, vdd, head,
+            plot = simulate(out / run_folder("model", temp, vdd), "model", temp, vdd, head,
                             MODEL_DUT, MODEL_SAVES, osdi=f"pre_osdi {osdi}")
             model = figures_of(plot, temp, vdd, transistor=False)
             errors = np.abs(model["check_1x"] / run["check_1x"] - 1)
