@@ -59,11 +59,11 @@ Ports
      - 0 V to VDD - 0.45 V
    * - VCN
      - output
-     - NMOS cascode gate, about 0.82 V
+     - NMOS cascode gate, about 0.82 V at tt (function bench)
      - gate loads only
    * - VCP
      - output
-     - PMOS cascode gate, about 1.21 V below VDD
+     - PMOS cascode gate, about 1.21 V below VDD at tt (function bench)
      - gate loads only
 
 The subcircuit is ``sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP``.
@@ -73,6 +73,12 @@ and bank are schematics so far.
 
 Electrical characteristics
 --------------------------
+
+Unless a figure in this datasheet names another run, it comes from
+``signoff run signoff/sevmir.toml`` of 2026-12-25, on transistors with the
+start-up and core extracted from their layout (capacitance only) and the bias
+generator and bank as schematics, and the bench that printed it is named
+beside it. Figures of the model say so.
 
 Every row of the specification is listed below with its limit. The rows on
 transistors were simulated with the start-up and core extracted from their
@@ -135,7 +141,8 @@ Typical curves
 
 The model is what it is for here, since a fine temperature sweep of every
 corner on transistors would be too long for CI. The output rises by about
-58% from -40 to 125 C at tt (31.9 to 50.4 uA), which is the constant-gm
+58% from -40 to 125 C at tt (31.9 to 50.4 uA, model bench transistor runs),
+which is the constant-gm
 behaviour explained below.
 
 .. figure:: core_supply.png
@@ -143,8 +150,8 @@ behaviour explained below.
    ISNK1X over supply at 27 C, as a change from its value at 1.8 V. Model
    (lines) and transistors (points), as above.
 
-The supply coefficient is about 0.22%/V, so the whole supply range moves the
-outputs by about 0.1%.
+The fitted supply coefficient (kvdd of the model) is about 0.22%/V, so the
+whole supply range moves the outputs by about 0.1%.
 
 .. figure:: ratio_compliance.png
 
@@ -153,7 +160,8 @@ outputs by about 0.1%.
    tt and ss_cold. The grey band is the specification's +-3%, and the line marks
    the 0.45 V compliance edge.
 
-At tt every output is within 0.3% of its nominal ratio from 0.25 V up. Below
+At tt every output is within 0.3% of its nominal ratio from 0.25 V up (model
+bench transistor sweep). Below
 that the cascode, and then the mirror device, leave saturation.
 
 .. figure:: powerup.png
@@ -188,13 +196,15 @@ not as its logarithm. With K = 8 the loop settles where::
 The current depends on R and on mobility but not on the threshold voltage,
 and the transconductance of M1 (and of any client device of the same type at
 the same current density) is set by R alone. At tt and 27 C, V(vr) is
-0.122 V across R (about 3.08 kOhm) for 39.8 uA.
+0.122 V across R (about 3.08 kOhm) for 39.8 uA (model bench transistor run at
+1.8 V).
 
 The loop has a second solution at zero current, where every device is off.
 The start-up senses a cascoded copy of the core current and, while that copy
 is below the pull-down of a long device stack, lifts VBN through a pull-in
 device. Once the core runs, the sense copy (6.7 to 10 uA) outweighs the
-pull-down (at most 0.81 uA) and the pull-in shuts off. Without it the core
+pull-down (at most 0.81 uA, from plain ngspice operating points of the
+schematic, given in the design notes) and the pull-in shuts off. Without it the core
 stays dead, and a copy with the pull-in's gate grounded waits for the whole
 70 us and 1,060 us runs of the powerup bench.
 
@@ -206,10 +216,11 @@ that VSG stays that low, and VCP comes from a stack that runs its own sink at
 low overdrive, so that the sink stays saturated at 0.34 V. The NMOS sinks
 are 60/2 um mirror units under 30/0.5 um cascodes on VCN (0.81 V at
 ss_cold), which hold every sink within 0.3% of its ratio from 0.25 V up at
-tt, well inside the 0.45 V compliance edge. M2's drain would follow VDD through VBP, so each M2 unit has a
+tt, well inside the 0.45 V compliance edge. M2's drain would follow VDD
+through VBP, so each M2 unit has a
 cascode whose gate VCM is made from four times R at a quarter of the core
 current, and so tracks V(vr). The core current then moves by 0.06 to 0.13%
-from 1.62 to 1.98 V.
+from 1.62 to 1.98 V (line bench).
 
 Temperature enters through R and through the mobility. The resistor replica
 in the model bench reads 2,997, 3,078 and 3,253 Ohm per string at -40, 27
@@ -250,15 +261,18 @@ benches use 5 kOhm). With PD high the core current and every output are below
 1 nA at 27 C and below 3 nA at 125 C, and the supply current is below 0.4 uA
 at the five corners (0.39 uA at ff_hot, pdrelease bench). It rises with
 supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at that
-condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``). After PD is released the
+condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``, extracted
+core). After PD is released the
 core is back within 90% of its final current within 4.6 us at every corner.
 
 At power-up every output overshoots when the start-up fires. After a 10 us
 ramp the peak is 5.2 times the final current at tt, 4.5 to 4.6 times at
 ss_cold and 9.0 to 9.3 times at ff_cold (powerup bench, extracted core). At tt
-the outputs are above 110% of their final current for 0.13 us, with no
+the outputs are above 110% of their final current for 0.13 us (the powerup
+bench's waveform), with no
 ringing after it. A faster ramp gives a larger peak (10.4 to 10.6 times at
-ff_cold after a 1 us ramp, powerup bench with ``--at tramp=1u``). A slow ramp (1 ms) gives no overshoot, because the core
+ff_cold after a 1 us ramp, ``signoff sim`` of the powerup bench with
+``--at tramp=1u``, extracted core). A slow ramp (1 ms) gives no overshoot, because the core
 is already running when VDD crosses 1.62 V. A client that cannot take a short
 burst of several times its tail current should hold its own enable until the
 core has settled, at most 2.3 us after VDD crosses 1.62 V.

@@ -155,7 +155,8 @@ time, at the operating point, so the VCM branch adds no second stable state.
        same VSG, eight 50 um fingers carry about 2% more than one 400 um
        device through the kit's narrow-width term, so a fingered M3 copied by
        single-finger bank units moves every ratio. With only M3 and M4 in
-       fingers the function bench read -1.6% at tt and -2.1% at ss_cold.
+       fingers the function bench read -1.6% at tt and -2.1% at ss_cold on the
+       schematic.
      - serious
      - Every device is written with the layout's finger geometry, and every
        PMOS on VBP or VCP, drawn or not, uses M3's 50 um finger (``nf=8``
@@ -243,7 +244,9 @@ time, at the operating point, so the VCM branch adds no second stable state.
        ``startup_pd_release`` at every corner; ``mc_start`` over 200 seeds
        on each of three processes.
    * - 23
-     - M2's cascode has little headroom at ss, 125 C and 1.62 V (118 mV across
+     - On the schematic (``signoff sim --schematic``, saturation voltages read
+       from the devices), M2's cascode has little headroom at ss, 125 C and
+       1.62 V (118 mV across
        it against 93 mV of saturation voltage, gain 12.5, and 9.4 on the worst
        of 20 seeds), and is in triode at 1.5 V when hot, while M2 itself has
        0.42 V against 0.135 V. The triode device in the VCM stack drops 0.24 V
