@@ -14,6 +14,7 @@ from sevmir_meas import figures, rawfile, settle  # noqa: E402
 RELEASE = 80e-6
 LEAKAGE_LIMIT = 1e-6
 LEAKAGE_WINDOW = (70e-6, 80e-6)
+PROBES = ("vp1", "vp2", "vph", "vp3")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -28,19 +29,23 @@ def core_current(plot):
     return figures.core_current(plot.vector("v(xdut.xcore.vr)").real, plot.vector("v(rep)").real)
 
 
+def print_peak(plot, window):
+    """Print the largest output's peak over its final current, within the window."""
+    # A macro that never started has no peak, and its settling time fails its own row.
+    waves = [plot.vector(f"i({probe})").real[window] for probe in PROBES]
+    try:
+        print(f"peak_ratio = {figures.largest_peak_ratio(waves):.6g}")
+    except ValueError as error:
+        print(f"no peak_ratio: {error}", file=sys.stderr)
+
+
 def powerup(folder):
     plot = rawfile.read_one(folder / "powerup.raw")
     time = plot.vector("time").real
     vdd = plot.vector("v(vdd)").real[-1]
     tramp = spice_number(os.environ["SIGNOFF_TRAMP"])
     crossing = settle.crossing_time(tramp, vdd)
-    # each output's peak over its final current, for the datasheet (no row holds it)
-    # A macro that never started has no peak, and its settling time fails the row below.
-    for name, probe in (("1x", "vp1"), ("2x", "vp2"), ("half", "vph"), ("3x", "vp3")):
-        try:
-            print(f"peak_{name} = {figures.peak_ratio(plot.vector(f'i({probe})').real):.6g}")
-        except ValueError as error:
-            print(f"no peak_{name}: {error}", file=sys.stderr)
+    print_peak(plot, slice(None))
     return settle.settling_time(time, core_current(plot), crossing)
 
 
@@ -52,13 +57,14 @@ def pdrelease(folder):
     # A power-down that leaves anything running fails with the run length.
     held = (time >= LEAKAGE_WINDOW[0]) & (time <= LEAKAGE_WINDOW[1])
     supply = figures.supply_current(plot.vector("i(vdd)").real, plot.vector("i(vp3)").real)
-    outputs = [plot.vector(f"i({probe})").real[held] for probe in ("vp1", "vp2", "vph", "vp3")]
+    outputs = [plot.vector(f"i({probe})").real[held] for probe in PROBES]
     leaks = {"core": current[held], "supply": supply[held]}
     for name, values in leaks.items():
         print(f"pd_{name}_leak_ua = {np.abs(values).max() * 1e6:.6g}")
     print(f"pd_output_leak_ua = {max(np.abs(values).max() for values in outputs) * 1e6:.6g}")
     if not settle.all_below([current[held], supply[held], *outputs], LEAKAGE_LIMIT):
         return float(time[-1] - time[0])
+    print_peak(plot, time >= RELEASE)
     return settle.settling_time(time, current, RELEASE)
 
 

@@ -60,3 +60,13 @@ def peak_ratio(current, least_final=1e-6):
     if final < least_final:
         raise ValueError(f"final current {final:g} A is under {least_final:g} A")
     return float(current.max() / final)
+
+
+def largest_peak_ratio(currents, least_final=1e-6):
+    """Largest peak_ratio of several output waveforms.
+
+    Any output that never started raises ValueError, so a dead output gives no figure.
+    """
+    if not currents:
+        raise ValueError("no output waveforms")
+    return max(peak_ratio(current, least_final) for current in currents)

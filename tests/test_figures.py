@@ -62,3 +62,21 @@ def test_peak_ratio_without_overshoot_is_one():
 def test_peak_ratio_rejects_dead_output():
     with pytest.raises(ValueError):
         figures.peak_ratio([0, 1e-9, 2e-9])
+
+
+def test_largest_peak_ratio_in_both_orders():
+    # 2.5x against 1.5x, either way round
+    high = [0, 100e-6, 40e-6]
+    low = [0, 30e-6, 20e-6]
+    assert figures.largest_peak_ratio([high, low]) == pytest.approx(2.5, rel=1e-12)
+    assert figures.largest_peak_ratio([low, high]) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_largest_peak_ratio_rejects_one_dead_output():
+    with pytest.raises(ValueError):
+        figures.largest_peak_ratio([[0, 100e-6, 40e-6], [0, 1e-9, 2e-9]])
+
+
+def test_largest_peak_ratio_needs_outputs():
+    with pytest.raises(ValueError):
+        figures.largest_peak_ratio([])
