@@ -1,20 +1,27 @@
 # sevmir: benches, tests, layout and sign-off
 
 CONFIG = signoff/sevmir.toml
-PYTHON ?= python3
-SETUP = build/setup.stamp
+# the system's Python, used only to make the project's own environment
+BASE_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+SETUP = $(VENV)/setup.stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
 PYTHON_EXE ?= python3
 LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds
 MODEL = build/model/sevmir.osdi
+# The scripts in build/venv/bin name this folder in their first line, and signoff runs faults
+# in a copy of the project. We call modules with python -m, which works in the copy too.
 PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
 .PHONY: setup test layout layout-plot model plots function bench signoff lock ci crossings fingers
 
-# Python packages of the measurement scripts, installed once per build folder
+# Python packages of the measurement scripts, in a virtual environment of the build folder
+# A distribution's own python3 refuses pip installs (PEP 668), which is why we make build/venv.
 $(SETUP): requirements.txt
 	mkdir -p build
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
 	$(PIP) -r requirements.txt
 	touch $@
 

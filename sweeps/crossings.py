@@ -53,12 +53,12 @@ def write_config():
         "[[bench]]",
         'name = "function"',
         'deck = "benches/function.sp"',
-        'post = "python3 benches/function_post.py"',
+        'post = "build/venv/bin/python benches/function_post.py"',
         "",
         "[[bench]]",
         'name = "powerup"',
         'deck = "benches/powerup.sp"',
-        'post = "python3 benches/settle_post.py powerup"',
+        'post = "build/venv/bin/python benches/settle_post.py powerup"',
         "",
     ]
     for name in crossings()[1:]:

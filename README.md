@@ -89,14 +89,14 @@ The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is list
 
 ## Use
 
-The project needs ngspice (45 was used), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with numpy and pytest (and matplotlib for the datasheet's plots), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice (45 was used), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with its `venv` module (Debian's `python3-venv`), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make function    # the function bench at tt, on the drawn start-up and core
-make test        # the measurement tests (python3 -m pytest tests)
+make test        # the measurement tests (pytest, in build/venv)
 ```
 
-Both commands install the Python packages of `requirements.txt` first (`make setup` does only that), and `make function` builds the layout with Magic.
+Both commands first make a virtual environment in `build/venv` with the first `python3` in `PATH` and install the packages of `requirements.txt` into it (`make setup` does only that). `make function` also builds the layout with Magic. Every Python step of the Makefile, of CI and of the sign-off configuration runs in that environment, because a distribution's own Python refuses pip installs. Run `make setup` once before calling `signoff` by hand. `make plots` adds matplotlib (`doc/requirements.txt`) to the same environment, and only `make layout-plot` runs another Python, `$PYTHON_EXE`, which must have KLayout's module.
 
 `make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make layout` draws the start-up and core into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png`, `make signoff` runs both sign-off configurations, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst` and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
 
