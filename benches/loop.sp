@@ -33,6 +33,20 @@ lbreak vbn vbn2 1e9
 cinject inject vbn2 1
 vinject inject 0 dc 0 ac 1
 
+* replica of M2's gate load on vbn
+* M2's gates are on the driven side of the break. The replica's drain and source follow M2's
+* through ideal buffers, so vbn sees the same gate charge while the core supplies no current.
+ed2 vd2_copy 0 xcore.vd2 0 1
+er vr_copy 0 xcore.vr 0 1
+xm2a vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2b vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2c vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2d vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2e vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2f vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2g vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2h vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+
 xl1 snk1 vddl vcmn sevmir_pairn w=20
 xl2 snk2 vddl vcmn sevmir_pairn w=40
 xlh snkh vddl vcmn sevmir_pairn w=10
