@@ -12,7 +12,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 * the blocks wired as in the top cell, except for vbn2
-xstartup vdd 0 pd pdb vbn vbp vcp sevmir_startup
+xstartup vdd 0 pd pdb vbn vbp vcp vcm sevmir_startup
 xcore vdd 0 pd pdb vbn vbn2 vbp vcp vcm sevmir_core
 xbiasgen vdd 0 pd pdb vbp vcp vcn vcm sevmir_biasgen
 xbank vdd 0 pd vbp vcp vcn snk1 snk2 snkh src3 sevmir_bank
@@ -38,14 +38,14 @@ vinject inject 0 dc 0 ac 1
 * through ideal buffers, so vbn sees the same gate charge while the core supplies no current.
 ed2 vd2_copy 0 xcore.vd2 0 1
 er vr_copy 0 xcore.vr 0 1
-xm2a vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2b vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2c vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2d vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2e vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2f vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2g vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2h vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2a vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2b vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2c vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2d vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2e vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2f vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2g vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2h vd2_copy vbn vr_copy 0 sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
 
 xl1 snk1 vddl vcmn sevmir_pairn w=20
 xl2 snk2 vddl vcmn sevmir_pairn w=40

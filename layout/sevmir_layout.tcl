@@ -318,7 +318,7 @@ cellname create sevmir_startup
 load sevmir_startup
 set XP 3.5
 # channel of metal2 tracks between the small devices below and the sense pair above
-array set trk {VSS 19.0 VBN 19.8 PDB 20.6 kick 21.4 PD 22.2 sense 23.0 nor1 23.8 VDD 24.6}
+array set trk {VSS 19.0 VBN 19.8 PDB 20.6 kick 21.4 PD 22.2 sense 23.0 nor1 23.8 VDD 24.6 VCP 25.4 VCM 26.2}
 array unset on
 
 # a metal1 riser from y up to a net's track
@@ -349,12 +349,11 @@ r m1 {$XP - 2.5} 16 {$XP - 1.9} 27.6
 small pfet 2 0.15 $XP nor1 sense VDD
 small pfet 2 0.15 [expr {$XP + 3}] kick PD nor1
 small pfet 2 0.15 [expr {$XP + 6}] PDB PD VDD
-ring psd [expr {$XP + 7.5}] 0 [expr {$XP + 43.5}] 17.8 {b r l}
+ring psd [expr {$XP + 7.5}] 0 [expr {$XP + 69.6}] 17.8 {b r l}
 rise [expr {$XP + 7.8}] 17.8 VSS
 small nfet 1 0.15 [expr {$XP + 10}] kick sense VSS
 small nfet 1 0.15 [expr {$XP + 13}] kick PD VSS
 small nfet 1 0.15 [expr {$XP + 16}] PDB PD VSS
-small nfet 2 0.5 [expr {$XP + 19}] VDD kick VBN
 
 # always-on pull-down: eight nfet 0.5/20 in series, sense at the top left, VSS at the
 # bottom left; w1 .. w7 join the ends alternately at the right and the left
@@ -382,6 +381,24 @@ r m1 {$xc - 10.9} 0.3 {$xc - 10.6} {$yd(8) + 0.25}
 r m1 {$xc - 0.2} {$yd(8) + 0.41} {$xc + 0.2} {$yd(1) + 0.64}
 rise $xc [expr {$yd(1) + 0.64}] VDD
 
+# current-limited kick: nfet 0.5/20 pull-in (VDD to VBN), VCM pull-up (VDD to VCM) and VCP
+# pull-down (VCP to VSS) in a column of their own, gates on kick
+# The two VDD ends join on the left. The right ends jog out one by one to their risers.
+set xk [expr {$XP + 55}]
+foreach {k y} {1 16 2 14 3 12} {
+    fet nfet 0.5 20 $xk [expr {$y + 0.155}]
+    r m1 {$xk - 10.9} {$y - 0.25} {$xk - 10.03} {$y + 0.25}
+    r m1 {$xk + 10.03} {$y - 0.25} {$xk + 10.1 + 0.8 * $k} {$y + 0.25}
+}
+r m1 {$xk - 10.9} 13.75 {$xk - 10.6} 16.25
+rise [expr {$xk - 10.75}] 16.25 VDD
+r m1 {$xk - 10.9} 0.3 {$xk - 10.6} 12.25
+foreach {k y net} {1 16 VBN 2 14 VCM 3 12 VCP} {
+    rise [expr {$xk + 9.95 + 0.8 * $k}] [expr {$y + 0.25}] $net
+}
+r m1 {$xk - 0.2} 12.41 {$xk + 0.2} 16.64
+rise $xk 16.64 kick
+
 # sense pair: xms (gates VBP) and xmsc (gates VCP), two fingers each, own n-well and ring
 ring nsd [expr {$XP - 3}] 27 [expr {$XP + 12}] 81.6
 r nwell {$XP - 3.4} 26.6 {$XP + 12.4} 82
@@ -398,6 +415,12 @@ pin VCP m1 [expr {$XP + 8.25}] [expr {$ys + 25.29}] 7
 r m3 {$XP + 4.75} 22.5 {$XP + 5.75} 65.5
 foreach y {23 65} { v2 [expr {$XP + 5.25}] $y }
 lappend on(sense) [expr {$XP + 5.25}]
+# VCP down to the channel, for the kick's pull-down
+r m3 {$XP + 8} 25.05 {$XP + 9} 79.75
+v2 [expr {$XP + 8.5}] $trk(VCP)
+v1 [expr {$XP + 8.5}] [expr {$ys + 25.29}]
+v2 [expr {$XP + 8.5}] [expr {$ys + 25.29}]
+lappend on(VCP) [expr {$XP + 8.5}]
 
 # the channel's tracks, each from its first riser to its last
 foreach net [array names trk] {
@@ -409,6 +432,7 @@ pin VSS m1 [expr {$XP + 25}] 0.3 2
 pin PD m2 [lindex [lsort -real $on(PD)] 0] $trk(PD) 3
 pin PDB m2 [lindex [lsort -real $on(PDB)] 0] $trk(PDB) 4
 pin VBN m2 [lindex $on(VBN) 0] $trk(VBN) 5
+pin VCM m2 [lindex $on(VCM) 0] $trk(VCM) 8
 
 # --- write ------------------------------------------------------------------------------
 foreach cell {sevmir_startup sevmir_core} {

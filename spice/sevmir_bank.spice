@@ -7,42 +7,58 @@
 
 * NMOS reference, one PMOS unit into two cascoded NMOS units
 * NMOS units of 120 um2 run at low overdrive, so the sinks comply down to 0.45 V at ss and 125 C.
-xpr pr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xprc VBB VCP pr VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xnr1c VBB VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnr1 nr1 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
-xnr2c VBB VCN nr2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnr2 nr2 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
+xpr pr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xprc VBB VCP pr VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xnr1c VBB VCN nr1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnr1 nr1 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xnr2c VBB VCN nr2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnr2 nr2 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ISNKH, one unit
-xnh1c ISNKH VCN nh1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnh1 nh1 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
+xnh1c ISNKH vcnf nh1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnh1 nh1 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ISNK1X, two units
-xna1c ISNK1X VCN na1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xna1 na1 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
-xna2c ISNK1X VCN na2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xna2 na2 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
+xna1c ISNK1X vcnf na1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xna1 na1 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xna2c ISNK1X vcnf na2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xna2 na2 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * ISNK2X, four units
-xnb1c ISNK2X VCN nb1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnb1 nb1 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
-xnb2c ISNK2X VCN nb2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnb2 nb2 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
-xnb3c ISNK2X VCN nb3 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnb3 nb3 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
-xnb4c ISNK2X VCN nb4 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=30.58 ps=30.58
-xnb4 nb4 VBB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=60.58 ps=60.58
+xnb1c ISNK2X vcnf nb1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnb1 nb1 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xnb2c ISNK2X vcnf nb2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnb2 nb2 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xnb3c ISNK2X vcnf nb3 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnb3 nb3 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xnb4c ISNK2X vcnf nb4 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnb4 nb4 vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* ISRC3X, three core PMOS units
-xps1 ps1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xps1c ISRC3X VCP ps1 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xps2 ps2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xps2c ISRC3X VCP ps2 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xps3 ps3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xps3c ISRC3X VCP ps3 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
+* ISRC3X, three core PMOS units on the filtered gates
+* The cascodes are one 50/0.5 finger each, an eighth of the core's cascode. Their drain
+* junction and overlap couple VDD into the output, and at 400/1 they gave 45 %/V at 10 MHz.
+xps1 ps1 vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xps1c ISRC3X vcpf ps1 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xps2 ps2 vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xps2c ISRC3X vcpf ps2 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xps3 ps3 vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xps3c ISRC3X vcpf ps3 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* gate filters, 100 to 200 kOhm into a MOS capacitor on the devices' own source rail
+* No DC current flows in the resistors, so the filters cost no ratio. A clamp on a filtered
+* node would leak through its resistor at 125 C, so power-down reaches them through the
+* resistors (time constants of 1.5 to 4 us).
+xrfp VBP vbpf VSS sky130_fd_pr__res_high_po_0p35 l=200
+* 10 pF beside the 8 pF of the ISRC3X gates
+xcfp VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=10 nf=2 ad=40.6 as=40.6 pd=281.16 ps=281.16
+xrfc VCP vcpf VSS sky130_fd_pr__res_high_po_0p35 l=200
+xcfc VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xrfn VBB vbbf VSS sky130_fd_pr__res_high_po_0p35 l=100
+xcfn VSS vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=10 nf=2 ad=40.6 as=40.6 pd=281.16 ps=281.16
+xrfcn VCN vcnf VSS sky130_fd_pr__res_high_po_0p35 l=200
+xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * power-down clamp
-xmc VBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmc VBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends sevmir_bank

@@ -5,28 +5,28 @@
 
 * ratioed NMOS pair, K = 8
 * M1 runs at about 0.2 V of overdrive at 40 uA.
-xm1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
 * M2 is eight M1 units, repeated so that each draws its own mismatch
-xm2a vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2b vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2c vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2d vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2e vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2f vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2g vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2h vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2a vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2b vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2c vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2d vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2e vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2f vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2g vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2h vd2 VBN2 vr VSS sky130_fd_pr__nfet_01v8 w=27.4 l=4 ad=7.946 as=7.946 pd=55.38 ps=55.38
 
 * M2 cascode, one unit over each M2 unit
 * VBP follows VDD, so without it M2's output conductance carries VDD into the current.
 * VCM holds M2's drain 0.15 to 0.29 V above its saturation voltage over the corners.
-xm2ca VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2cb VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2cc VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2cd VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2ce VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2cf VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2cg VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
-xm2ch VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.95 as=7.95 pd=27.98 ps=27.98
+xm2ca VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2cb VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2cc VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2cd VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2ce VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2cf VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2cg VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
+xm2ch VBP VCM vd2 VSS sky130_fd_pr__nfet_01v8 w=27.4 l=1 ad=7.946 as=7.946 pd=55.38 ps=55.38
 
 * source resistor, four equal segments
 * 282 um2 of res_high_po keeps its own mismatch near 0.15%. The segment length centres the core at tt.
@@ -37,13 +37,13 @@ xr4 r3 VSS VSS sky130_fd_pr__res_high_po_5p73 l=12.3
 
 * PMOS mirror, wide-swing cascodes on VCP
 * 400 um2 units in eight 50 um fingers, interleaved in the layout. VSG stays near 1.15 V at ss and -40 C.
-xm3 p3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xm3c VBP VCP p3 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xm4 p4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
-xm4c VBN VCP p4 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=400.58 ps=400.58
+xm3 p3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xm3c VBP VCP p3 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xm4 p4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
+xm4c VBN VCP p4 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.64 ps=804.64
 
 * power-down clamps
-xmpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmpdp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmpdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends sevmir_core
