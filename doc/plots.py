@@ -155,27 +155,45 @@ def plot_powerup(run):
     path = run / "spec" / "powerup" / "tt_tramp_10u" / "powerup.raw"
     plot = rawfile.read_one(path)
     time = plot.vector("time").real * 1e6
-    fig, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), sharey=True)
-    for ax, (t0, t1) in zip(axes, ((0, 30), (9.8, 10.8))):
-        keep = (time >= t0) & (time <= t1)
-        for name, probe in (("ISNK1X", "vp1"), ("ISNK2X", "vp2"), ("ISNKH", "vph"),
-                            ("ISRC3X", "vp3")):
-            ax.plot(time[keep], plot.vector(f"i({probe})").real[keep] * 1e6, label=name)
-        twin = ax.twinx()
-        twin.plot(time[keep], plot.vector("v(vdd)").real[keep], "k:", label="VDD")
-        twin.set_ylim(0, 2)
-        if ax is axes[1]:
-            twin.set_ylabel("VDD (V), dotted")
-        else:
-            twin.set_yticklabels([])
-        ax.set_xlabel("time (us)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("output current (uA)")
-    axes[0].legend(fontsize=7, loc="upper left")
-    fig.suptitle("Power-up with a 10 us ramp at tt, outputs on their loads (powerup bench)",
+    fig, ax = plt.subplots(figsize=SIZE)
+    for name, probe in (("ISNK1X", "vp1"), ("ISNK2X", "vp2"), ("ISNKH", "vph"), ("ISRC3X", "vp3")):
+        ax.plot(time, plot.vector(f"i({probe})").real * 1e6, label=name)
+    core = core_current(plot.vector("v(xdut.xcore.vr)").real, plot.vector("v(rep)").real)
+    ax.plot(time, core * 1e6, "k--", label="core")
+    twin = ax.twinx()
+    twin.plot(time, plot.vector("v(vdd)").real, "k:")
+    twin.set_ylim(0, 2)
+    twin.set_ylabel("VDD (V), dotted")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("current (uA)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title("Power-up with a 10 us ramp at tt, outputs on their loads (powerup bench)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(DOC / "powerup.png", dpi=DPI, metadata=METADATA)
+    plt.close(fig)
+
+
+def plot_rejection(run):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner, style in (("tt", "-"), ("ss_cold", "--")):
+        plot = rawfile.read_one(run / "spec" / "psrr" / corner / "psrr.raw")
+        frequency = plot.vector("frequency").real
+        keep = (frequency >= 1e3) & (frequency <= 1e8)
+        for name, vector in (("ISNK1X", "v(snk1)"), ("ISRC3X", "v(src3)")):
+            ax.loglog(frequency[keep], np.abs(plot.vector(vector)[keep]), style,
+                      label=f"{name}, {corner}")
+    for limit, hertz in ((5, 1e6), (10, 1e7)):
+        ax.plot([hertz], [limit], "kv")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output change (%/V of VDD)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    ax.set_title("Supply rejection, outputs on their loads (psrr bench); triangles are the rows",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(DOC / "rejection.png", dpi=DPI, metadata=METADATA)
     plt.close(fig)
 
 
@@ -271,6 +289,7 @@ def main():
     plot_supply(run)
     plot_ratio(run)
     plot_powerup(run)
+    plot_rejection(run)
     stamp = datetime.datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime)
     print(f"plots: made from the run of {stamp:%Y-%m-%d %H:%M}")
 
