@@ -15,6 +15,7 @@ RELEASE = 80e-6
 LEAKAGE_LIMIT = 1e-6
 LEAKAGE_WINDOW = (70e-6, 80e-6)
 PROBES = ("vp1", "vp2", "vph", "vp3")
+OUTPUT_DEAD = 1e-6
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -29,14 +30,17 @@ def core_current(plot):
     return figures.core_current(plot.vector("v(xdut.xcore.vr)").real, plot.vector("v(rep)").real)
 
 
-def print_peak(plot, window):
-    """Print the largest output's peak over its final current, within the window."""
+def print_outputs(plot, time, event, window):
+    """Print the largest output's peak over its final current, within the window, and the
+    time from the event until the last output is within 90% of its final current."""
     # A macro that never started has no peak, and its settling time fails its own row.
-    waves = [plot.vector(f"i({probe})").real[window] for probe in PROBES]
+    waves = [plot.vector(f"i({probe})").real for probe in PROBES]
     try:
-        print(f"peak_ratio = {figures.largest_peak_ratio(waves):.6g}")
+        print(f"peak_ratio = {figures.largest_peak_ratio([wave[window] for wave in waves]):.6g}")
     except ValueError as error:
         print(f"no peak_ratio: {error}", file=sys.stderr)
+    latest = max(settle.settling_time(time, wave, event, dead_below=OUTPUT_DEAD) for wave in waves)
+    print(f"t_outputs_us = {latest * 1e6:.6g}")
 
 
 def powerup(folder):
@@ -45,7 +49,7 @@ def powerup(folder):
     vdd = plot.vector("v(vdd)").real[-1]
     tramp = spice_number(os.environ["SIGNOFF_TRAMP"])
     crossing = settle.crossing_time(tramp, vdd)
-    print_peak(plot, slice(None))
+    print_outputs(plot, time, crossing, slice(None))
     return settle.settling_time(time, core_current(plot), crossing)
 
 
@@ -64,7 +68,7 @@ def pdrelease(folder):
     print(f"pd_output_leak_ua = {max(np.abs(values).max() for values in outputs) * 1e6:.6g}")
     if not settle.all_below([current[held], supply[held], *outputs], LEAKAGE_LIMIT):
         return float(time[-1] - time[0])
-    print_peak(plot, time >= RELEASE)
+    print_outputs(plot, time, RELEASE, time >= RELEASE)
     return settle.settling_time(time, current, RELEASE)
 
 

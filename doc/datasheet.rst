@@ -63,13 +63,15 @@ Ports
      - gate loads only
    * - VCP
      - output
-     - PMOS cascode gate, about 1.21 V below VDD at tt (function bench)
+     - PMOS cascode gate, about 1.29 V below VDD at tt (function bench)
      - gate loads only
 
 The subcircuit is ``sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP``.
-The start-up and core are drawn (``sevmir_startup``, 47.0 x 82.1 um, and
-``sevmir_core``, 67.0 x 194.5 um, 16,900 um2 together). The bias generator
-and bank are schematics so far.
+The start-up and core are drawn (``sevmir_startup``, 73.1 x 82.1 um, and
+``sevmir_core``, 67.0 x 194.5 um, 19,000 um2 together by signoff's areas).
+The bias generator and bank are schematics so far. VCP biases a client
+cascode of the core's density, 400/1 um for 40 uA, and VCN one of the sinks'
+density, 30/0.5 um for 20 uA.
 
 Electrical characteristics
 --------------------------
@@ -126,9 +128,10 @@ on the tt, ss and ff processes of tt, ss_cold and ff_cold.
 
 .. include:: characteristics.rst
 
-The function and powerup benches were also run on the schematic at all 33
-crossings of the specification's ranges (``make crossings``), and every one
-met its rows. That table is in ``doc/crossings.rst``.
+Every short bench (function, powerup, pdrelease, ratio, rout, line and
+psrr) was also run on the schematic at all 33 crossings of the
+specification's ranges (``make crossings``). @@CROSSINGS@@ That table is in
+``doc/crossings.rst``.
 
 Typical curves
 --------------
@@ -166,8 +169,22 @@ that the cascode, and then the mirror device, leave saturation.
 
 .. figure:: powerup.png
 
-   The four outputs on their client loads after a 10 us VDD ramp at tt
-   (powerup bench, extracted core). The right panel enlarges the start.
+   The four outputs on their client loads and the core current after a
+   10 us VDD ramp at tt (powerup bench, extracted start-up and core).
+
+The core starts about 1 us after VDD passes 1.62 V and never overshoots. The
+outputs follow through the bank's gate filters, about 5 to 10 us later.
+
+.. figure:: rejection.png
+
+   Change of ISNK1X and ISRC3X per volt of VDD at tt and ss_cold, the
+   clients' own supply held (psrr bench, extracted start-up and core). The
+   triangles are the project's rows at 1 and 10 MHz.
+
+Below about 10 kHz the outputs follow the core, which moves 0.2 to 0.8 %/V.
+From there to about 3 MHz they carry the core's own current ripple, passed by
+the filters. Above that the sinks keep falling with their filters, while
+ISRC3X rises again with the capacitance of its cascodes' drains to VDD.
 
 .. figure:: sevmir_core_layout.png
 
@@ -201,16 +218,19 @@ the same current density) is set by R alone. At tt and 27 C, V(vr) is
 
 The loop has a second solution at zero current, where every device is off.
 The start-up senses a cascoded copy of the core current and, while that copy
-is below the pull-down of a long device stack, lifts VBN through a pull-in
-device. Once the core runs, the sense copy (6.7 to 10 uA) outweighs the
-pull-down (at most 0.81 uA, from plain ngspice operating points of the
-schematic, given in the design notes) and the pull-in shuts off. Without it the core
-stays dead, and a copy with the pull-in's gate grounded waits for the whole
-70 us and 1,060 us runs of the powerup bench.
+is below the pull-down of a long device stack, fires its kick. Three
+0.5/20 um devices then lift VBN and VCM and pull VCP down, each by a fraction
+of a microamp. The cascodes and M2 open with the first current, and the loop
+grows to its own level without passing it, so no output overshoots. Once the
+core runs, the sense copy (6.7 to 10 uA) outweighs the pull-down (at most
+0.81 uA, from plain ngspice operating points of the schematic, given in the
+design notes) and the kick shuts off. Without it the core stays dead, and a
+copy with the kick devices' gates grounded waits for the whole 70 us and
+1,060 us runs of the powerup bench.
 
 Every branch is cascoded to keep the ratios, and that is the tight part at
 1.62 V. At ss_cold (ss, -40 C, 1.62 V) the PMOS mirror needs about 1.13 V of
-VSG, which leaves VBP at 0.50 V, and VCP sits at 0.34 V (function bench
+VSG, which leaves VBP at 0.50 V, and VCP sits at 0.29 V (function bench
 figures ``vbp_v`` and ``vcp_v``). The PMOS units are 400 um2 at L = 1 um so
 that VSG stays that low, and VCP comes from a stack that runs its own sink at
 low overdrive, so that the sink stays saturated at 0.34 V. The NMOS sinks
@@ -219,8 +239,21 @@ ss_cold), which hold every sink within 0.3% of its ratio from 0.25 V up at
 tt, well inside the 0.45 V compliance edge. M2's drain would follow VDD
 through VBP, so each M2 unit has a
 cascode whose gate VCM is made from four times R at a quarter of the core
-current, and so tracks V(vr). The core current then moves by 0.06 to 0.13%
+current, and so tracks V(vr). The core current then moves by 0.05 to 0.12%
 from 1.62 to 1.98 V (line bench).
+
+The bank's output gates are not wired straight to the core. Each of its four
+gate nets (VBP for ISRC3X, VCP for ISRC3X's cascodes, VBB for the sinks and
+VCN for their cascodes) reaches its devices through 100 or 200 kOhm of
+res_high_po into a MOS capacitor on the devices' own source rail, 5 or 10 pF,
+with time constants of 1.5 to 4 us. No current flows in the resistors, so
+the ratios do not move, but VDD ripple above some tens of kilohertz no longer
+reaches the outputs, and neither does any fast edge of the core at start-up.
+ISRC3X's cascodes are 50/0.5 um, an eighth of the core's, because a 400/1 um
+cascode couples its output to VDD through about 0.5 pF. They take 37 mV more
+VSG, which the mirror units' 0.19 V of VSD at ss_cold absorbs, and leave
+ISRC3X 0.4 to 0.7% low. The filters hold 4,200 um2 of MOS gate and 700 um of
+0.35 um poly resistor.
 
 Temperature enters through R and through the mobility. The resistor replica
 in the model bench reads 2,997, 3,078 and 3,253 Ohm per string at -40, 27
@@ -259,24 +292,35 @@ their own supply, ramped with VDD.
 PD is active high and must be driven from a source of a few kOhm or less (the
 benches use 5 kOhm). With PD high the core current and every output are below
 1 nA at 27 C and below 3 nA at 125 C, and the supply current is below 0.4 uA
-at the five corners (0.39 uA at ff_hot, pdrelease bench). It rises with
-supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at that
-condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``, extracted
-core). After PD is released the
-core is back within 90% of its final current within 4.6 us at every corner.
+at the five corners (@@PD_LEAK@@ uA at ff_hot, pdrelease bench). It rises
+with supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at
+that condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``,
+extracted start-up and core). The
+outputs turn off through the bank's gate filters within a few microseconds
+of PD rising. After PD is released the core is back within 90% of its final
+current within @@T_PD@@ us and every output within @@TOUT_PD@@ us at every
+corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``).
 
-At power-up every output overshoots when the start-up fires. After a 10 us
-ramp the peak is 5.2 times the final current at tt, 4.5 to 4.6 times at
-ss_cold and 9.0 to 9.3 times at ff_cold (powerup bench, extracted core). At tt
-the outputs are above 110% of their final current for 0.13 us (the powerup
-bench's waveform), with no
-ringing after it. A faster ramp gives a larger peak (10.4 to 10.6 times at
-ff_cold after a 1 us ramp, ``signoff sim`` of the powerup bench with
-``--at tramp=1u``, extracted core). A slow ramp (1 ms) gives no overshoot, because the core
-is already running when VDD crosses 1.62 V. A client that cannot take a short
-burst of several times its tail current should hold its own enable until the
-core has settled, at most 2.3 us after VDD crosses 1.62 V.
+Neither the core nor any output overshoots at power-up or at a PD release.
+The largest output's peak over its final current is @@PEAK@@ at every corner
+after a 10 us ramp and after a release (``peak_ratio`` of the powerup and
+pdrelease benches). After a 10 us ramp the core is within 90% of its final
+current @@T_UP@@ us after VDD crosses 1.62 V and every output within
+@@TOUT_UP@@ us. A slow ramp (1 ms) gives no delay at all, because the core is
+already running when VDD crosses 1.62 V. A client should not count on its
+tail current before then.
+
+Each output moves by less than 1 %/V of VDD at DC, 5 %/V at 1 MHz and 10 %/V
+at 10 MHz at every corner (psrr bench, @@PSRR@@). So 50 mV of 10 MHz ripple
+on VDD moves a tail current by at most @@RIPPLE@@%. ISRC3X is the weaker
+output above 3 MHz, and a client that needs more should decouple its own
+supply.
+
+The macro can be simulated with ngspice's default trapezoidal rule. At tt its
+outputs then agree with Gear integration within 0.001% (design notes,
+"Trapezoidal integration"). Our benches use Gear.
 
 The items that the project has not finished are printed by CI from
 ``signoff/pending``. The bias generator and the bank are not drawn yet, so
-their figures come from the schematic with estimated wire loads.
+their figures come from the schematic with estimated wire loads, and their
+filters' area is the gate and resistor area above, not a drawn one.

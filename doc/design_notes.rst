@@ -134,3 +134,134 @@ current, a dead macro made that figure raise an error, so the bench gave no
 value at all and the planted ``pullin_gate_grounded`` fault was not caught
 (``signoff run``, faults check). A dead output now prints no peak, and the
 settling time still reports the run length and fails the row.
+
+Outputs at ten times their current after the start-up kick
+----------------------------------------------------------
+
+After a PD release at ff_cold every output peaked at 10.7 times its final
+current, and the supply current at 1.8 mA. The 2/0.5 um pull-in held VBN at
+0.83 V (final 0.72 V) while VCM crawled up on its 0.2 uA pull-up, and VCP
+stayed at VDD until M2 had pulled VBP down on its own. When VCP finally fell,
+every PMOS on VBP opened at once with VBP 0.1 V below its final level. The
+figures before any change, with the extracted core (``signoff sim`` of the
+powerup and pdrelease benches at each corner):
+
+============  =====  =======  ======  ======  =======
+peak ratio    tt     ss_cold  ff_hot  ss_hot  ff_cold
+============  =====  =======  ======  ======  =======
+10 us ramp    5.17   4.57     2.57    3.03    9.25
+PD release    5.30   4.68     2.76    4.16    10.72
+============  =====  =======  ======  ======  =======
+
+Three attempts were made on the schematic, each run at the five corners:
+
+1. The RC filters of the bank's gates (next note) alone. Every output then
+   peaked at 1.00 times its final current at every corner, because a burst of
+   0.1 us cannot pass a filter of 1.5 to 4 us. The core itself still peaked at
+   1.7 to 3.5 times after the release, and the supply current at up to
+   0.96 mA (ss_hot). Decoupling capacitors of 10 pF on VBN and VBP in the core
+   brought the core's peak at ff_cold from 3.4 to 2.6 and did nothing for the
+   rejection, so they were not kept.
+2. A pull-in of 0.5/20 um, which gives a fraction of a microamp. The core's
+   peak fell to 1.03 to 1.33 and the supply current no longer overshot, but
+   the core now waited for VBP to fall on M2's small current, and took 8.3 us
+   after the release at ss_cold.
+3. The kick also pulls VCP down and VCM up, through two more 0.5/20 um
+   devices. The cascodes and M2 then open with the first microamps and the
+   loop grows from there. This is the design. The core's peak is 1.00 to
+   1.003 at every corner after both events, and it settles within 6.2 us of
+   the release and 4.9 us of the 1.62 V crossing (ss_cold, schematic).
+
+Holding VCM near its working level through PD was considered first. VCM's
+diode stack conducts whenever VCM is held there, so the power-down current
+would have carried it, and the kick at the release reaches the same end.
+
+The kick column made ``sevmir_startup`` 6,005 um2 (signoff's area), from
+3,862 um2.
+
+Supply rejection lost above 20 kHz
+----------------------------------
+
+With the extracted core, the worse of ISNK1X and ISRC3X moved 0.26 to
+0.43 %/V at DC, 11 to 27 %/V at 1 MHz and 40 to 82 %/V at 10 MHz over the
+five corners, the most at ss_cold (psrr bench, ``signoff sim`` at each
+corner). VBN and VBB are VSS-referenced diode nodes that the PMOS
+cascodes' drains couple to VDD, and every output gate sat directly on them.
+The attempts, on the schematic:
+
+1. Filters of 100 kOhm (res_high_po_0p35) into 10 pF MOS capacitors on the
+   bank's gates, VBP's capacitor to VDD and VBB's to VSS, with 5 pF on VCN
+   and 10 pF on VBN and VBP in the core. The sinks came to 0.8 to 2.7 %/V at
+   1 MHz and 0.9 to 2.8 %/V at 10 MHz, but ISRC3X only to 3.2 to 9.2 and 19
+   to 52 %/V. With ideal gate voltages that followed VDD exactly, ISRC3X still
+   moved 45 %/V at 10 MHz at ss_cold. Its three 400/1 um cascodes put about
+   0.5 pF of drain junction, overlap and intrinsic capacitance from the
+   output to VDD and to VCP.
+2. ISRC3X cascodes of 50/0.5 um with their own gate VCP3 from a fifth bias
+   branch. 10 MHz came to 20 %/V at ss_cold, and the DC figure rose to
+   1.19 %/V, because the branch's 10 uA moves with VDD and the small
+   cascode's VSG follows it more than the core's does.
+3. Every PMOS cascode on VCP at 50/0.5 um per unit, so that one VCP serves
+   all. ISRC3X came to 7.5 to 21 %/V at 10 MHz, but the DC figure reached
+   1.67 %/V at ss_cold and the line figure 0.26%, from the DIBL of M4c, whose
+   drain is VBN. At ff_hot every output read -5.4%, which is the next note.
+4. The design: only the ISRC3X cascodes are 50/0.5 um, on the common VCP
+   through a filter of their own, and the bias generator's triode device is
+   50/14 um rather than 50/5 um, so that every mirror unit has 0.19 V of VSD
+   at ss_cold and ISRC3X's units, behind cascodes whose VSG is 37 mV larger,
+   still have 0.16 V. ISRC3X's gate filter is 200 kOhm into 10 pF, its cascode
+   gate filter 200 kOhm into 5 pF, the sinks' 100 kOhm into 10 pF and their
+   cascode gate filter 200 kOhm into 5 pF, and the bank's reference unit
+   stays on the unfiltered VBP so that the sinks see one filter only. The
+   core's capacitors were dropped. Worst over the corners on the schematic:
+   0.60 %/V at DC, 2.87 %/V at 1 MHz and 7.22 %/V at 10 MHz, all at
+   ss_cold on ISRC3X.
+
+The small cascodes leave ISRC3X 0.4 to 0.7% low at every corner (function
+bench), because its units sit at 37 mV less VSD than M3.
+
+The triode device was 50/10 um at first. The crossings then found ISRC3X
+moving 1.016 %/V of VDD at DC at sf, -40 C, 1.62 V with low resistors, where
+the row allows 1 %/V. The VCP branch's 10 uA moves with VDD, the triode
+device's VSD moves with it, and ISRC3X's units, at 0.13 V of VSD against
+M3's 0.17 V, have the higher output conductance, so they follow more than M3
+does. At 50/14 um the crossing reads 0.77 %/V and ss_cold 0.60 %/V, and
+ISRC3X still complies to VDD - 0.45 V at ss_hot (ratio bench, -0.58%).
+Longer sink devices in the VCP and vlo branches gained 0.02 %/V, and a
+cascode of 60/0.6 to 80/0.8 um lost ground, so neither was kept. The four filters
+hold 4,200 um2 of MOS gate and 700 um of 0.35 um poly resistor. The stretch
+rows (0.6 %/V at 1 MHz, 6 %/V at 10 MHz) are not met at ss_cold. Between
+100 kHz and 3 MHz the figure is the core's own current passed by the filters,
+and a lower corner would slow the outputs' start further.
+
+Filtered gate pulled off by a power-down clamp
+----------------------------------------------
+
+In attempt 3 above the filtered gate nodes had clamps of their own, a 2/0.15
+um pfet on ISRC3X's gate and a 1/0.15 um nfet on the sinks'. At ff, 125 C and
+1.62 V every output read 5.4% low in the function bench. The off clamps leak
+tens of nanoamps when hot, and through 100 kOhm that moves the gate by a few
+millivolts. The filtered nodes now have no clamp, and power-down reaches them
+through their resistors from the clamped VBP and VBB.
+
+Trapezoidal integration
+-----------------------
+
+The function bench was run once at tt with ngspice's default trapezoidal rule
+in place of Gear (a copy of the deck without ``.options method=gear``, through
+``signoff sim`` with the extracted start-up and core). On the macro before the
+gate filters, ISNKH read 1.84% high, ISNK1X 1.64% high and the supply current
+155.05 uA against 161.03 uA with Gear. With the filters every output agrees
+with Gear within 0.001% and the supply current reads 161.14 uA against
+160.70 uA. Since the outputs now agree, no ringing node was searched for and
+no capacitor was added. The benches keep Gear.
+
+M2 cascode headroom at low resistors
+------------------------------------
+
+At ss, -40 C and 1.62 V with low resistors (the crossing ss_cold_lo_rlow),
+M2's cascode has 0.130 V of VDS against a saturation voltage of 0.049 V, and
+M2 itself 0.240 V against 0.068 V. With high resistors (ss_cold) the cascode
+has 0.200 V against 0.044 V. These are the devices' own figures from a
+function bench run on the schematic after the start-up and filter changes,
+which left the core unchanged.

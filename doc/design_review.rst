@@ -10,7 +10,8 @@ the specification.
 
 "Covered by" names a test of ``tests/``, a row of ``signoff/sevmir.limits.toml``
 run by ``signoff run signoff/sevmir.toml``, or a planted fault of
-``signoff/sevmir.toml`` or ``signoff/sevmir_core.toml``. Everything listed
+``signoff/sevmir.toml`` or ``signoff/sevmir_core.toml``, or a project row of
+``signoff/sevmir.toml``. Everything listed
 as covered runs in CI, with the start-up and the core drawn and extracted
 (capacitance only) and the bias generator and bank on the schematic. Where
 the cover needs a part that does not exist yet, the part is on
@@ -24,6 +25,9 @@ branch, run on the macro with the extracted core once the model had landed.
 That review opened the loop at M2's gates and swept them at every process,
 both temperature ends and 1.5, 1.62 and 1.98 V, and found one crossing each
 time, at the operating point, so the VCM branch adds no second stable state.
+Rows 26 to 33 come from a third review of the landed macro with the drawn
+core. Its two serious findings, the start-up peak and the supply rejection,
+have rows of the project's own in ``signoff/sevmir.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +64,8 @@ time, at the operating point, so the VCM branch adds no second stable state.
      - M2's gates are the core port ``vbn2``, tied to VBN in the top cell. The
        loop bench opens the loop there and prints no gain when the operating
        point's core current is under 16 uA.
-     - ``loop_gain`` row at every corner on the schematic. The extracted core
-       waits for the layout (pending).
+     - ``loop_gain`` row at every corner, on the extracted core in CI, with a
+       replica of M2's gate load on VBN (row 28).
    * - 4
      - An NMOS cascode on M2 biased from VCN leaves M2 in triode, because M2's
        source sits one IR above ground. K then acts as about 3 and the core
@@ -220,10 +224,8 @@ time, at the operating point, so the VCM branch adds no second stable state.
        cascode). With the cascode and the extracted core the peak after a
        10 us ramp is 2.6 to 9.3 times over the five corners.
      - minor
-     - No limit in the specification. The powerup bench prints each output's
-       peak over its final current (``peak_1x`` and the like, no row), and
-       the datasheet states it in its application notes.
-     - powerup bench figures; ``doc/datasheet.rst``.
+     - No limit in the specification. Repaired later, see row 26.
+     - ``powerup_peak`` and ``pdrelease_peak`` rows (row 26).
    * - 21
      - The line row's margin was thin: 1.79% at ss_cold against 2%, and the
        stretch row asks for 0.5%, because M2's drain follows VDD through VBP.
@@ -273,3 +275,84 @@ time, at the operating point, so the VCM branch adds no second stable state.
      - The datasheet gives both figures and says which is which. The bench's
        own power-down check (everything below 1 uA) still holds.
      - ``startup_pd_release`` at every corner.
+   * - 26
+     - The start-up kick drove every output to about ten times its final
+       current at each PD release and power-up: 10.7 times at ff_cold after a
+       release, 9.3 times after a 10 us ramp, with the supply current at
+       1.8 mA (extracted core). The 2/0.5 um pull-in held VBN above its final
+       value while VCP stayed at VDD, and VBP fell 0.1 V past its level
+       before the cascodes opened.
+     - serious
+     - RC filters on the bank's gates (row 27), a 0.5/20 um pull-in, and two
+       more such devices on the kick that pull VCP down and VCM up, so that
+       the cascodes and M2 open with the first current. Every output and the
+       core now peak at 1.00 to 1.003 times their final current. Design
+       notes, "Outputs at ten times their current after the start-up kick".
+     - project rows ``powerup_peak`` and ``pdrelease_peak`` (at most 2 at
+       every corner), stretch rows at 1.1; start-up rows and ``mc_start``;
+       planted fault ``pullin_gate_grounded``, which now grounds the kick
+       column's gate strap.
+   * - 27
+     - Every output's supply rejection collapsed above about 20 kHz: 27 %/V
+       at 1 MHz and 82 %/V at 10 MHz at ss_cold (extracted core). Beyond the
+       unfiltered gates, ISRC3X's 400/1 um cascodes couple the output to VDD
+       through about 0.5 pF, which alone gives 45 %/V at 10 MHz.
+     - serious
+     - RC filters into MOS capacitors on the bank's four gate nets, and
+       ISRC3X cascodes of 50/0.5 um with the triode device of the VCP branch
+       at 50/14 um for the VSD they need. Design notes, "Supply rejection
+       lost above 20 kHz".
+     - project rows ``psrr_dc``, ``psrr_1mhz`` and ``psrr_10mhz`` (at most 1,
+       5 and 10 %/V) at every corner from the psrr bench, which checks its
+       operating point's core current first; stretch rows at 0.6 and 6 %/V,
+       not met at ss_cold; the datasheet's rejection curve.
+   * - 28
+     - The loop bench drove M2's eight gates from the injection source, so
+       the measured gain missed 8/9 of VBN's gate load (gain peak 0.544
+       against 0.538 at DC at tt).
+     - minor
+     - Eight copies of M2's units in the bench, gates on VBN, whose drain and
+       source follow M2's through unity-gain controlled sources, so they take
+       no current from the core. The peak read 0.560 at tt with the extracted
+       core (``signoff sim``).
+     - ``loop_gain`` row at every corner.
+   * - 29
+     - M2's cascode has 0.130 V of VDS against 0.049 V of saturation voltage
+       at ss, -40 C and 1.62 V with low resistors.
+     - minor
+     - Recorded in the design notes ("M2 cascode headroom at low
+       resistors"). The core did not change in the repairs of rows 26 and 27.
+     - the crossings (``make crossings``), where every res-low crossing runs
+       the powerup, pdrelease and line benches.
+   * - 30
+     - The schematic wrote junction perimeters as W + 0.58 um, where the
+       drawn devices have 2W + 0.58 um (55.38 um for a pair unit, 100.58 um
+       for each 50 um PMOS finger).
+     - minor
+     - Every device in the schematics now carries the layout's perimeter,
+       per finger.
+     - the README's schematic and extracted columns.
+   * - 31
+     - ``make crossings`` ran only the function and powerup benches.
+     - minor
+     - It runs every short bench (function, powerup, pdrelease, ratio, rout,
+       line, psrr) at the 33 crossings and marks each miss.
+     - ``doc/crossings.rst``.
+   * - 32
+     - With ngspice's default trapezoidal rule the macro read output
+       currents up to 1.8% off (ISNKH at tt), which a client's top-level
+       simulation with default settings would see.
+     - minor
+     - With the gate filters of row 27 the trapezoidal rule gives every
+       output within 0.001% of Gear at tt. Design notes, "Trapezoidal
+       integration".
+     - one function bench run with the trapezoidal rule at tt, in the design
+       notes.
+   * - 33
+     - With a distribution's own python3 first in PATH, ``.ci/run`` stopped
+       at its first ``pip install`` (externally managed environment).
+     - minor
+     - ``make setup`` creates a virtual environment in ``build/venv``, and
+       every Python step of the Makefile, ``.ci/run`` and the sign-off
+       configuration runs its python.
+     - ``.ci/run`` on a clean clone, once with /usr/bin first in PATH.

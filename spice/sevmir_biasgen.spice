@@ -12,9 +12,10 @@ xmnt VCN VCN nb VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 
 xmnb nb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * VCP branch, PMOS stack on a low-overdrive sink
-* The triode device sets the mirrors' VSD, 0.17 V at ss and -40 C. It is a 50 um finger at
-* L = 10 um, so that the small ISRC3X cascodes, which take 35 mV more VSG, leave their units saturated.
-xmpt pt VCP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* The triode device sets the mirrors' VSD, 0.19 V at ss and -40 C. It is a 50 um finger at
+* L = 14 um, so that ISRC3X's units keep 0.16 V behind their small cascodes, which take 37 mV
+* more VSG. Less VSD let ISRC3X move 1 %/V of VDD at DC at sf, -40 C, 1.62 V.
+xmpt pt VCP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xmpd VCP VCP pt VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=201.16 ps=201.16
 * VCP falls to about 0.34 V at ss, -40 C and 1.62 V, so this sink runs at low overdrive to stay saturated.
 xmsk VCP vlo VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
