@@ -63,7 +63,7 @@ Ports
      - gate loads only
    * - VCP
      - output
-     - PMOS cascode gate, about 1.29 V below VDD at tt (function bench)
+     - PMOS cascode gate, about 1.34 V below VDD at tt (function bench)
      - gate loads only
 
 The subcircuit is ``sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP``.
@@ -130,7 +130,7 @@ on the tt, ss and ff processes of tt, ss_cold and ff_cold.
 
 Every short bench (function, powerup, pdrelease, ratio, rout, line and
 psrr) was also run on the schematic at all 33 crossings of the
-specification's ranges (``make crossings``). @@CROSSINGS@@ That table is in
+specification's ranges (``make crossings``). Every crossing met every row. That table is in
 ``doc/crossings.rst``.
 
 Typical curves
@@ -153,7 +153,7 @@ behaviour explained below.
    ISNK1X over supply at 27 C, as a change from its value at 1.8 V. Model
    (lines) and transistors (points), as above.
 
-The fitted supply coefficient (kvdd of the model) is about 0.22%/V, so the
+The fitted supply coefficient (kvdd of the model) is about 0.19%/V, so the
 whole supply range moves the outputs by about 0.1%.
 
 .. figure:: ratio_compliance.png
@@ -163,8 +163,8 @@ whole supply range moves the outputs by about 0.1%.
    tt and ss_cold. The grey band is the specification's +-3%, and the line marks
    the 0.45 V compliance edge.
 
-At tt every output is within 0.3% of its nominal ratio from 0.25 V up (model
-bench transistor sweep). Below
+At tt every sink is within 0.3% of its nominal ratio from 0.25 V up, and
+ISRC3X within 0.5% (model bench transistor sweep). Below
 that the cascode, and then the mirror device, leave saturation.
 
 .. figure:: powerup.png
@@ -172,8 +172,9 @@ that the cascode, and then the mirror device, leave saturation.
    The four outputs on their client loads and the core current after a
    10 us VDD ramp at tt (powerup bench, extracted start-up and core).
 
-The core starts about 1 us after VDD passes 1.62 V and never overshoots. The
-outputs follow through the bank's gate filters, about 5 to 10 us later.
+At tt the core is within 90% of its final current 1.8 us after VDD passes
+1.62 V and never overshoots. The outputs follow through the bank's gate
+filters and are within 90% about 8 us later.
 
 .. figure:: rejection.png
 
@@ -230,10 +231,10 @@ copy with the kick devices' gates grounded waits for the whole 70 us and
 
 Every branch is cascoded to keep the ratios, and that is the tight part at
 1.62 V. At ss_cold (ss, -40 C, 1.62 V) the PMOS mirror needs about 1.13 V of
-VSG, which leaves VBP at 0.50 V, and VCP sits at 0.29 V (function bench
+VSG, which leaves VBP at 0.50 V, and VCP sits at 0.26 V (function bench
 figures ``vbp_v`` and ``vcp_v``). The PMOS units are 400 um2 at L = 1 um so
 that VSG stays that low, and VCP comes from a stack that runs its own sink at
-low overdrive, so that the sink stays saturated at 0.34 V. The NMOS sinks
+low overdrive, so that the sink stays saturated at 0.26 V. The NMOS sinks
 are 60/2 um mirror units under 30/0.5 um cascodes on VCN (0.81 V at
 ss_cold), which hold every sink within 0.3% of its ratio from 0.25 V up at
 tt, well inside the 0.45 V compliance edge. M2's drain would follow VDD
@@ -274,11 +275,11 @@ times that current, times a smooth compliance knee, plus its output
 conductance. VCN and VCP are fitted voltages, and PD takes every output to
 leakage through a smooth step. The model bench fits all of it at each corner
 to nine transistor runs (three temperatures by three supplies) and compares
-ISNK1X at points that the fit did not use. Its worst error was 0.106 to 0.125%
-over the five corners (model bench, extracted core). At tt the fit gave
-i0 = 39.77 uA, tc1 = 2,861 ppm/C, tc2 = -1.37 ppm/C2, kvdd = 0.22%/V and an
-ISNK1X output resistance of 11.8 MOhm. At ss_cold it gave 32.71 uA,
-2,746 ppm/C, -1.38 ppm/C2, 0.23%/V and 11.1 MOhm.
+ISNK1X at points that the fit did not use. Its worst error was 0.083 to 0.128%
+over the five corners (model bench, extracted start-up and core). At tt the
+fit gave i0 = 39.77 uA, tc1 = 2,860 ppm/C, tc2 = -1.37 ppm/C2,
+kvdd = 0.19%/V and an ISNK1X output resistance of 9.6 MOhm. At ss_cold it gave
+32.71 uA, 2,746 ppm/C, -1.39 ppm/C2, 0.21%/V and 10.3 MOhm.
 
 Application notes
 -----------------
@@ -292,27 +293,27 @@ their own supply, ramped with VDD.
 PD is active high and must be driven from a source of a few kOhm or less (the
 benches use 5 kOhm). With PD high the core current and every output are below
 1 nA at 27 C and below 3 nA at 125 C, and the supply current is below 0.4 uA
-at the five corners (@@PD_LEAK@@ uA at ff_hot, pdrelease bench). It rises
+at the five corners (0.39 uA at ff_hot, pdrelease bench). It rises
 with supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at
 that condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``,
 extracted start-up and core). The
 outputs turn off through the bank's gate filters within a few microseconds
 of PD rising. After PD is released the core is back within 90% of its final
-current within @@T_PD@@ us and every output within @@TOUT_PD@@ us at every
+current within 6.5 us and every output within 15.4 us at every
 corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``).
 
 Neither the core nor any output overshoots at power-up or at a PD release.
-The largest output's peak over its final current is @@PEAK@@ at every corner
+The largest output's peak over its final current is 1.00 at every corner
 after a 10 us ramp and after a release (``peak_ratio`` of the powerup and
 pdrelease benches). After a 10 us ramp the core is within 90% of its final
-current @@T_UP@@ us after VDD crosses 1.62 V and every output within
-@@TOUT_UP@@ us. A slow ramp (1 ms) gives no delay at all, because the core is
+current 5.2 us after VDD crosses 1.62 V and every output within
+14.1 us, both at ss_cold. A slow ramp (1 ms) gives no delay at all, because the core is
 already running when VDD crosses 1.62 V. A client should not count on its
 tail current before then.
 
 Each output moves by less than 1 %/V of VDD at DC, 5 %/V at 1 MHz and 10 %/V
-at 10 MHz at every corner (psrr bench, @@PSRR@@). So 50 mV of 10 MHz ripple
-on VDD moves a tail current by at most @@RIPPLE@@%. ISRC3X is the weaker
+at 10 MHz at every corner (psrr bench, worst at ss_cold on ISRC3X: 0.60, 3.13 and 7.14 %/V). So 50 mV of 10 MHz ripple
+on VDD moves a tail current by at most 0.36%. ISRC3X is the weaker
 output above 3 MHz, and a client that needs more should decouple its own
 supply.
 

@@ -51,7 +51,7 @@ with the line bench:
 4. K = 8 at L = 4 um, which halves the core current's sensitivity to M2:
    1.34% at tt and 1.79% at ss_cold, the worst corner, after the resistor
    was lengthened to bring the core back to 40 uA. This met the 2% row and
-was kept.
+   was kept.
 
 A cascode on M2 fixes the cause, but its gate must sit one IR above VCN and
 come up with the core. Two more attempts were made on the schematic before
@@ -215,7 +215,13 @@ The attempts, on the schematic:
    stays on the unfiltered VBP so that the sinks see one filter only. The
    core's capacitors were dropped. Worst over the corners on the schematic:
    0.60 %/V at DC, 2.87 %/V at 1 MHz and 7.22 %/V at 10 MHz, all at
-   ss_cold on ISRC3X.
+   ss_cold on ISRC3X. With the start-up and core extracted (the CI run) the
+   figures are 0.60, 3.13 and 7.14 %/V. The 1 MHz figure is the one row
+   that moved by more than a tenth of its margin between the two views. The
+   runs differ only in the extracted capacitance of the two drawn cells, and
+   at 1 MHz the outputs carry the core's own current ripple through the
+   filters, so that capacitance moves it. Which capacitance does so was not
+   traced.
 
 The small cascodes leave ISRC3X 0.4 to 0.7% low at every corner (function
 bench), because its units sit at 37 mV less VSD than M3.

@@ -286,7 +286,8 @@ have rows of the project's own in ``signoff/sevmir.toml``.
      - RC filters on the bank's gates (row 27), a 0.5/20 um pull-in, and two
        more such devices on the kick that pull VCP down and VCM up, so that
        the cascodes and M2 open with the first current. Every output and the
-       core now peak at 1.00 to 1.003 times their final current. Design
+       core now peak at 1.00 to 1.003 times their final current on the
+       schematic, and the outputs at 1.00 in CI. Design
        notes, "Outputs at ten times their current after the start-up kick".
      - project rows ``powerup_peak`` and ``pdrelease_peak`` (at most 2 at
        every corner), stretch rows at 1.1; start-up rows and ``mc_start``;

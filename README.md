@@ -11,7 +11,7 @@ sevmir is a self-biased constant-gm bias macro for the 1.8 V devices of SKY130, 
                                  └──────────┘         └──────────┘
 ```
 
-M1 is one NMOS unit and M2 eight, with the resistor in M2's source. A cascoded PMOS mirror forces equal branch currents, so that in strong inversion I = 2(1 − 1/√K)²/(μCox·(W/L)·R²) with K = 8. Each M2 unit has an NMOS cascode whose gate VCM tracks V(vr), so that M2's drain no longer follows VDD through VBP. The start-up senses a cascoded copy of the core current and lifts VBN until that current flows. The bias generator makes the wide-swing cascode gates VCN and VCP and the core's VCM from four 10 uA branches, and the bank copies the core's PMOS unit into every output. Every PMOS on VBP or VCP is built of 50 um fingers, as M3 and M4 are drawn.
+M1 is one NMOS unit and M2 eight, with the resistor in M2's source. A cascoded PMOS mirror forces equal branch currents, so that in strong inversion I = 2(1 − 1/√K)²/(μCox·(W/L)·R²) with K = 8. Each M2 unit has an NMOS cascode whose gate VCM tracks V(vr), so that M2's drain no longer follows VDD through VBP. The start-up senses a cascoded copy of the core current and, until that current flows, lifts VBN and VCM and pulls VCP down, each by a fraction of a microamp, so that the loop grows to its own level without overshoot. The bias generator makes the wide-swing cascode gates VCN and VCP and the core's VCM from four 10 uA branches, and the bank copies the core's PMOS unit into every output. The bank's four gate nets reach its output devices through RC filters of 100 or 200 kOhm into 5 or 10 pF MOS capacitors, which keep supply ripple above some tens of kilohertz off the outputs, and ISRC3X has small cascodes (50/0.5 um) so that little capacitance couples its output to VDD. Every PMOS mirror unit on VBP is built of 50 um fingers, as M3 and M4 are drawn.
 
 ## Ports
 
@@ -33,36 +33,48 @@ The subcircuit is `sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP` in `spi
 
 The start-up and the core are drawn (`layout/sevmir_layout.tcl`); the bias generator and the bank are schematics. Each figure below comes from one of two runs made on 2026-12-25, on the same netlists apart from the two drawn cells:
 
-- **extracted**: `signoff run signoff/sevmir.toml`, the run that CI makes, with the start-up and core extracted by Magic (capacitance only). The decks it simulated (`build/signoff/sevmir/spec/*/*/cells.spice`) hold those two cells as extracted; signoff's own table marks every row "met on the schematic".
-- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop --schematic --out build/signoff/schematic`, every bench but the model's on the schematics of all four blocks.
+- **extracted**: `.ci/run` on a clean clone of commit 8261382 with an empty HOME and the distribution's python3 first in PATH, whose `signoff run signoff/sevmir.toml` has the start-up and core extracted by Magic (capacitance only). The decks it simulated hold those two cells as extracted; signoff's own table marks every row "met on the schematic".
+- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop psrr --schematic --samples 0`, every bench but the model's on the schematics of all four blocks, without the mismatch rows. The mismatch rows were not run on the schematic of this revision, and their cells say so.
 
-Each bench runs at the five corners of the second table, and each row is judged at every corner unless it says otherwise. "Worst" is the worst value over those corners, and "at" names the corner of the extracted worst. No row moved by more than a tenth of its margin between the two columns. The mismatch rows differ by up to 0.22 points: the extracted core has one device for each finger, each with its own mismatch draw, where the schematic draws once for each `nf=8` unit, so the two runs use different samples, and with 200 seeds a 3σ figure scatters by about 5% of itself (0.18 points here).
+Each bench runs at the five corners of the third table, and each row is judged at every corner unless it says otherwise. "Worst" is the worst value over those corners, and "at" names the corner of the extracted worst. Only `psrr_1mhz` moved by more than a tenth of its margin between the two columns (design notes, "Supply rejection lost above 20 kHz").
 
 | Row | Limit | tt, schematic | tt, extracted | Worst, schematic | Worst, extracted | At |
 |---|---|---|---|---|---|---|
 | ISNK1X on its load, tt only | 38 to 42 uA | 39.76 uA | 39.76 uA | | | |
-| worst ratio error, outputs on their loads | ±3% | −0.03% | −0.03% | −0.11% | −0.16% | ff_cold |
+| worst ratio error, outputs on their loads | ±3% | −0.43% | −0.43% | −0.66% | −0.56% | ss_cold |
 | ISNK1X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
-| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
+| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.68% | 0.58% | ff_cold |
 | ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.32% | 0.67% | 0.57% | ff_cold |
-| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.04% | −0.04% | −0.10% | −0.16% | ff_hot |
+| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.48% | −0.48% | −0.74% | −0.70% | ss_cold |
 | core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 31.9 to 50.4 uA | 31.9 to 50.4 uA | 26.2 and 67.3 uA | 26.2 and 67.3 uA | ff_cold, ss_hot |
-| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.52% | −3.57% | −3.59% | −3.72% | ff_cold |
-| ISNK2X mismatch, same condition | ±5% | −3.50% | −3.49% | −3.56% | −3.63% | ff_cold |
-| ISNKH mismatch, same condition | ±5% | −3.66% | −3.70% | −3.74% | −3.85% | ff_cold |
-| ISRC3X mismatch, same condition | ±5% | −2.31% | −2.44% | −2.33% | −2.55% | ff_cold |
-| least core current of 200 seeds, same condition | ≥ 16 uA | | | 25.4 uA | 25.3 uA | ff_cold |
-| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.18 us | 1.20 us | 2.23 us | 2.30 us | ss_cold |
+| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | not run | −3.61% | not run | −3.75% | ff_cold |
+| ISNK2X mismatch, same condition | ±5% | not run | −3.44% | not run | −3.58% | ff_cold |
+| ISNKH mismatch, same condition | ±5% | not run | −3.95% | not run | −4.11% | ff_cold |
+| ISRC3X mismatch, same condition | ±5% | not run | −2.83% | not run | −2.91% | ff_cold |
+| least core current of 200 seeds, same condition | ≥ 16 uA | | | not run | 25.5 uA | ff_cold |
+| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.71 us | 1.83 us | 4.90 us | 5.22 us | ss_cold |
 | start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | 0 us | 0 us | every corner |
-| start-up after PD release | ≤ 20 us | 2.39 us | 2.49 us | 4.35 us | 4.55 us | ss_cold |
+| start-up after PD release | ≤ 20 us | 2.51 us | 2.64 us | 6.25 us | 6.50 us | ss_cold |
 | ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 6.8 MOhm | 4.8 MOhm | 4.8 MOhm | ff_hot |
-| core current change, 1.62 to 1.98 V | ≤ 2% | 0.074% | 0.074% | 0.125% | 0.125% | ff_cold |
-| supply current less the outputs, tt only | ≤ 210 uA | 161.0 uA | 161.0 uA | | | |
-| self-bias loop gain, peak | ≤ 0.8 | 0.54 | 0.54 | 0.60 | 0.60 | ss_hot |
-| Verilog-A model against the transistors, ISNK1X | ≤ 3% | not run | 0.114% | not run | 0.125% | ss_hot |
-| ISNK2X ratio error of the compiled model (the project's own row) | ±3% | not run | −0.001% | not run | −0.002% | ff_cold |
+| core current change, 1.62 to 1.98 V | ≤ 2% | 0.064% | 0.064% | 0.113% | 0.114% | ff_cold |
+| supply current less the outputs, tt only | ≤ 210 uA | 160.6 uA | 160.6 uA | | | |
+| self-bias loop gain, peak | ≤ 0.8 | 0.58 | 0.56 | 0.59 | 0.59 | ss_hot |
+| Verilog-A model against the transistors, ISNK1X | ≤ 3% | not run | 0.083% | not run | 0.128% | ss_hot |
+| ISNK2X ratio error of the compiled model (the project's own row) | ±3% | not run | −0.002% | not run | −0.003% | ff_cold |
 
-The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.125% at ff_cold, both columns) and the 1.5 V Monte Carlo rows are met (extracted: worst −3.89% for ISNKH at ff_cold, least core current 25.3 uA; schematic: −3.77% at ss_cold, 25.4 uA). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
+The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.114% at ff_cold, extracted) and the 1.5 V Monte Carlo rows are met (extracted: worst −4.14% for ISNKH at ff_cold, least core current 25.5 uA). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The loop gain now keeps M2's gate load on VBN (a replica in the loop bench), which raised its tt figure from 0.54 to 0.56.
+
+The project's own rows in `signoff/sevmir.toml` hold the start-up peak and the supply rejection, at every corner. The extracted figures, from the same CI run:
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Worst, schematic |
+|---|---|---|---|---|---|---|---|
+| largest output's peak over its final current, 10 us ramp (`powerup_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| the same after a PD release (`pdrelease_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| worse of ISNK1X and ISRC3X per volt of VDD, DC (`psrr_dc`) | ≤ 1 %/V | 0.32 | 0.60 | 0.40 | 0.22 | 0.50 | 0.60 |
+| the same at 1 MHz (`psrr_1mhz`) | ≤ 5 %/V (stretch 0.6) | 2.04 | 3.13 | 1.97 | 1.59 | 2.43 | 2.87 |
+| the same at 10 MHz (`psrr_10mhz`) | ≤ 10 %/V (stretch 6) | 4.04 | 7.14 | 2.45 | 2.32 | 5.52 | 7.22 |
+
+Both peak rows meet their stretch limit. The supply rejection stretch rows are missed, at every corner at 1 MHz and at ss_cold at 10 MHz, and gate nothing. Before these repairs the peaks were 2.6 to 10.7 and the rejection 11 to 27 %/V at 1 MHz and 40 to 82 %/V at 10 MHz (design notes). After a 10 us ramp every output is within 90% of its final current 14.1 us after VDD crosses 1.62 V, and 15.4 us after a PD release, at worst (ss_cold, `t_outputs_us` of the two benches).
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -72,20 +84,22 @@ The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss
 | ss_hot | ss | 1.98 V | 125 C | low |
 | ff_cold | ff | 1.98 V | −40 C | high |
 
-The drawn cells, from `signoff run signoff/sevmir_core.toml` (DRC, LVS, extraction and the `core_drawn` row, the core current of the extracted start-up and core after a VDD ramp: 26.2 to 67.3 uA over the five corners, against 16 to 100 uA):
+The drawn cells, from `signoff run signoff/sevmir_core.toml` in the same CI run (DRC, LVS, extraction and the `core_drawn` row, the core current of the extracted start-up and core after a VDD ramp: 26.2 to 67.3 uA over the five corners, against 16 to 100 uA):
 
 | Cell | Bounding box (GDS) | Area (signoff) |
 |---|---|---|
-| `sevmir_startup` | 47.03 × 82.13 um | 3,862 um² |
+| `sevmir_startup` | 73.13 × 82.12 um | 6,005 um² |
 | `sevmir_core` | 67.00 × 194.53 um | 13,033 um² |
+
+The start-up grew from 3,862 um² by the column of three 0.5/20 um kick devices. The bank's four filters, still schematic, hold 4,200 um² of MOS gate and 700 um of 0.35 um res_high_po.
 
 The layout script prints the centroids of its own placement: M1 and M2 both at (33.600, 35.415) um and M3 and M4 both at (33.600, 166.680) um, offset (0, 0) for both pairs. A plot of the drawn core is `doc/sevmir_core_layout.png`.
 
-The function and powerup benches were also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI); every one met its rows, and the table is `doc/crossings.rst`.
+Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI); every one met its rows, and the table is `doc/crossings.rst`.
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the extracted core and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. It is empty now, and both configurations end in `SIGNOFF PASS`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. It holds the drawn bias generator and bank (`sevmir_blocks`) and the drawn top cell (`sevmir_macro`), whose locked limits are in `signoff/` but have no configuration yet. Both configurations end in `SIGNOFF PASS`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
