@@ -1,4 +1,4 @@
-"""Settling time of the core current after power-up or power-down release."""
+"""Settling time of the core and the outputs, and the outputs' peak, after power-up or power-down release."""
 
 import argparse
 import os

@@ -130,7 +130,8 @@ on the tt, ss and ff processes of tt, ss_cold and ff_cold.
 
 Every short bench (function, powerup, pdrelease, ratio, rout, line and
 psrr) was also run on the schematic at all 33 crossings of the
-specification's ranges (``make crossings``). Every crossing met every row. That table is in
+specification's ranges (``make crossings``). Every crossing met every row but the
+stretch rows of the supply rejection, as signoff judged them. That table is in
 ``doc/crossings.rst``.
 
 Typical curves

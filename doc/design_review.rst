@@ -337,7 +337,8 @@ have rows of the project's own in ``signoff/sevmir.toml``.
      - ``make crossings`` ran only the function and powerup benches.
      - minor
      - It runs every short bench (function, powerup, pdrelease, ratio, rout,
-       line, psrr) at the 33 crossings and marks each miss.
+       line, psrr) at the 33 crossings, with their rows, and records
+       signoff's verdict on each.
      - ``doc/crossings.rst``.
    * - 32
      - With ngspice's default trapezoidal rule the macro read output

@@ -95,7 +95,7 @@ The start-up grew from 3,862 um² by the column of three 0.5/20 um kick devices.
 
 The layout script prints the centroids of its own placement: M1 and M2 both at (33.600, 35.415) um and M3 and M4 both at (33.600, 166.680) um, offset (0, 0) for both pairs. A plot of the drawn core is `doc/sevmir_core_layout.png`.
 
-Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI); every one met its rows, and the table is `doc/crossings.rst`.
+Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was also run on the schematic at all 33 crossings of the specification's ranges (`make crossings`, outside CI), with their rows judged by signoff at each crossing. Every crossing met every row but the stretch rows of the supply rejection, and the table is `doc/crossings.rst`.
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the extracted core and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
