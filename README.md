@@ -99,7 +99,7 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was al
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the extracted core and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. It holds the drawn bias generator and bank (`sevmir_blocks`) and the drawn top cell (`sevmir_macro`), whose locked limits are in `signoff/` but have no configuration yet. Both configurations end in `SIGNOFF PASS`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not built yet, or not met, is listed in `signoff/pending`, which CI prints. It holds the drawn bias generator and bank (`sevmir_blocks`) and the drawn top cell (`sevmir_macro`), whose locked limits are in `signoff/` but have no configuration yet, and the two supply rejection stretch rows that are missed. Both configurations end in `SIGNOFF PASS`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
