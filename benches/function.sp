@@ -2,6 +2,7 @@ sevmir function: power-up in 10 us with every output on its load
 
 .include $ROOT/spice/sevmir.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 * supplies, macro and clients
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -15,6 +16,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb snk1 snk2 snkh src3 sevmir_wires
 
 * output probes and client loads
 vp1 t1 snk1 0

@@ -1,4 +1,6 @@
-"""Figures of the function bench, taken at the end of the run."""
+"""Figures of the function bench, or of a deck run like it, taken at the end of the run.
+
+The one argument names the raw file (function.raw when it is left out)."""
 
 import os
 import sys
@@ -12,7 +14,8 @@ NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp
 
 
 def main():
-    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / "function.raw")
+    raw = sys.argv[1] if len(sys.argv) > 1 else "function"
+    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / f"{raw}.raw")
 
     def last(name):
         return plot.vector(name).real[-1]

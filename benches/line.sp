@@ -2,6 +2,7 @@ sevmir line: core current at 1.62 V and 1.98 V
 
 .include $ROOT/spice/sevmir.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 * power-up to the corner's supply, then 1.62 V and 1.98 V
 vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 31u 1.62 60u 1.62 61u 1.98 90u 1.98)
@@ -13,6 +14,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb snk1 snk2 snkh src3 sevmir_wires
 
 vp1 t1 snk1 0
 vp2 t2 snk2 0

@@ -1,6 +1,7 @@
 sevmir loop: self-bias loop gain, opened at M2's gates
 
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 * supplies and clients
 vdd vdd 0 {vdd}
@@ -16,17 +17,7 @@ xstartup vdd 0 pd pdb vbn vbp vcp vcm sevmir_startup
 xcore vdd 0 pd pdb vbn vbn2 vbp vcp vcm sevmir_core
 xbiasgen vdd 0 pd pdb vbp vcp vcn vcm sevmir_biasgen
 xbank vdd 0 pd vbp vcp vcn snk1 snk2 snkh src3 sevmir_bank
-cwvbn vbn 0 20f
-cwvbp vbp 0 40f
-cwvcp vcp 0 40f
-cwvcn vcn 0 30f
-cwvcm vcm 0 20f
-cwpd pd 0 15f
-cwpdb pdb 0 15f
-cwsnk1 snk1 0 20f
-cwsnk2 snk2 0 20f
-cwsnkh snkh 0 20f
-cwsrc src3 0 20f
+xwires 0 vbn vbp vcp vcn vcm pd pdb snk1 snk2 snkh src3 sevmir_wires
 
 * loop opened at vbn2, closed for DC through the inductor
 lbreak vbn vbn2 1e9

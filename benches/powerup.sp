@@ -2,6 +2,7 @@ sevmir powerup: core current after a VDD ramp of {tramp}
 
 .include $ROOT/spice/sevmir.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 .param tramp=10u
 
@@ -15,6 +16,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb snk1 snk2 snkh src3 sevmir_wires
 
 vp1 t1 snk1 0
 vp2 t2 snk2 0

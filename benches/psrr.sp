@@ -2,6 +2,7 @@ sevmir psrr: output current change per volt of the macro's VDD, from a checked o
 
 .include $ROOT/spice/sevmir.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 * The macro's supply carries the signal. The clients keep their own supplies.
 vdd vdd 0 dc {vdd} ac 1
@@ -13,6 +14,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb snk1 snk2 snkh src3 sevmir_wires
 
 vp1 t1 snk1 0
 vp2 t2 snk2 0

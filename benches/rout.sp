@@ -2,6 +2,7 @@ sevmir rout: ISNK1X output resistance, its client tail stepped from 0.5 to 0.7 V
 
 .include $ROOT/spice/sevmir.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/wires.spice
 
 .options reltol=1e-6 abstol=1e-15
 
@@ -15,6 +16,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
+xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb snk1 snk2 snkh src3 sevmir_wires
 
 * The pair's common mode follows a replica of one pair device at 20 uA with its source
 * held at 0.6 V, so that the tail sits near 0.5 V and then 0.7 V at every corner.

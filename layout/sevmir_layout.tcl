@@ -129,6 +129,14 @@ proc ntap {x y1 y2} {
     v1 $x $bus(VDD)
 }
 
+# a metal3 landing for the top cell's via3, on a metal2 bus (two via2) or, with stack 1, on a
+# metal1 strap (via1 and via2 under it)
+proc land {x y {stack 0}} {
+    if {$stack} { v1 $x $y }
+    foreach dx {-0.28 0.28} { v2 [expr {$x + $dx}] $y }
+    r m3 {$x - 0.7} {$y - 0.7} {$x + 0.7} {$y + 0.7}
+}
+
 # ===========================================================================================
 # sevmir_core
 # ===========================================================================================
@@ -269,8 +277,9 @@ r m1 {$G(xr) - 0.115} 179.3 {$G(xr) + 0.115} $G(bot)
 v1 $G(xr) 179.5
 v2 $G(xr) 179.5
 r m3 {$X0 - 2} 179 {$G(xr) + 0.185} 180
-r m1 {$G(x) - 0.145} $G(g1) {$G(x) + 0.145} 186
+r m1 {$G(x) - 0.145} $G(g1) {$G(x) + 0.145} 191.5
 pin PDB m1 $G(x) 185.5 4
+land $G(x) 191.2 1
 # xmpdn, VBN to VSS: source down to the ring, drain down to metal3 and over to VBN
 fet nfet 1 0.15 [expr {$X0 + 25}] 9.155
 r m1 {$G(xl) - 0.115} 0.3 {$G(xl) + 0.115} $G(bot)
@@ -301,6 +310,14 @@ pin VBN m3 [expr {$X0 + 1.5}] 60 5
 pin VBP m3 [expr {$X0 - 1.5}] 90 7
 pin VDD m1 $X0 193.7 1
 pin VSS m1 $X0 0.3 2
+
+# --- landings for the top cell -----------------------------------------------------------
+# VDD on the mirror row's source bus, VSS on the NMOS row's, and the ports on metal1 straps
+foreach dx {-30 -21 -12 -5 4 12 21 30} { land [expr {$X0 + $dx}] 182 }
+foreach dx {-27 -18 -9 9 18 27} { land [expr {$X0 + $dx}] 30 }
+land [expr {$X0 - 20}] [expr {$y2 + 25.29}] 1
+land [expr {$X0 - 20}] [expr {$gc + 0.3}] 1
+land [expr {$X0 + 25}] 11.5 1
 
 # --- centroids --------------------------------------------------------------------------
 proc mean {xs} { expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])} }
