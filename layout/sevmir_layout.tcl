@@ -1,6 +1,6 @@
-# sevmir layout: draws the leaf cells sevmir_startup and sevmir_core from the kit's Magic
-# device generators, and writes build/layout/sevmir_startup.gds and sevmir_core.gds.
-# Run from the project's root with 'make layout'. Lengths are in um.
+# sevmir layout: draws the leaf cells sevmir_startup, sevmir_core and sevmir_biasgen (in
+# sevmir_biasgen.tcl) from the kit's Magic device generators, and writes one GDS file for
+# each into build/layout. Run from the project's root with 'make layout'. Lengths are in um.
 
 # --- drawing -------------------------------------------------------------------------------
 
@@ -434,8 +434,10 @@ pin PDB m2 [lindex [lsort -real $on(PDB)] 0] $trk(PDB) 4
 pin VBN m2 [lindex $on(VBN) 0] $trk(VBN) 5
 pin VCM m2 [lindex $on(VCM) 0] $trk(VCM) 8
 
+source layout/sevmir_biasgen.tcl
+
 # --- write ------------------------------------------------------------------------------
-foreach cell {sevmir_startup sevmir_core} {
+foreach cell {sevmir_startup sevmir_core sevmir_biasgen} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2

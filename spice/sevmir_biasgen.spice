@@ -31,7 +31,7 @@ xmld vlo vlo VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 p
 xmma pm VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=201.16 ps=201.16
 xmmac VCM VCP pm VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=201.16 ps=201.16
 * two cascode units at twice their current, so the current density is theirs
-xmmt VCM VCM mb VSS sky130_fd_pr__nfet_01v8 w=54.8 l=1 ad=15.892 as=15.892 pd=110.18 ps=110.18
+xmmt VCM VCM mb VSS sky130_fd_pr__nfet_01v8 w=54.8 l=1 nf=2 ad=15.892 as=15.892 pd=110.76 ps=110.76
 xmmb mb VCM mr VSS sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmmr1 mr mr1 VSS sky130_fd_pr__res_high_po_1p41 l=12
 xmmr2 mr1 mr2 VSS sky130_fd_pr__res_high_po_1p41 l=12
