@@ -451,6 +451,15 @@ pin PDB m2 [lindex [lsort -real $on(PDB)] 0] $trk(PDB) 4
 pin VBN m2 [lindex $on(VBN) 0] $trk(VBN) 5
 pin VCM m2 [lindex $on(VCM) 0] $trk(VCM) 8
 
+# landings for the top cell: VCP lands on its riser
+land [expr {$XP + 2.25}] [expr {$ys + 25.29}] 1
+land [expr {$XP + 1.5}] 35
+foreach x {20 40 60} { land [expr {$XP + $x}] 0.3 1 }
+land [expr {$XP + 14}] $trk(PD)
+land [expr {$XP + 11}] $trk(PDB)
+land [lindex $on(VBN) 0] $trk(VBN)
+land [lindex $on(VCM) 0] $trk(VCM)
+
 source layout/sevmir_biasgen.tcl
 
 # --- write ------------------------------------------------------------------------------
