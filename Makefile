@@ -9,7 +9,7 @@ SETUP = $(VENV)/setup.stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
 PYTHON_EXE ?= python3
-LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds
+LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds build/layout/sevmir_bank.gds
 MODEL = build/model/sevmir.osdi
 # The scripts in build/venv/bin name this folder in their first line, and signoff runs faults
 # in a copy of the project. We call modules with python -m, which works in the copy too.
@@ -30,13 +30,14 @@ setup: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn start-up and core, one GDS each
+# the drawn leaf cells, one GDS each
 # Magic exits 0 even when its script stops, so the GDS files are checked.
-$(LAYOUT): layout/sevmir_layout.tcl
+$(LAYOUT): layout/sevmir_layout.tcl layout/sevmir_bank.tcl
 	mkdir -p build/layout
 	rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sevmir_layout.tcl </dev/null
-	test -s build/layout/sevmir_startup.gds && test -s build/layout/sevmir_core.gds
+	test -s build/layout/sevmir_startup.gds && test -s build/layout/sevmir_core.gds \
+		&& test -s build/layout/sevmir_bank.gds
 
 layout: $(LAYOUT)
 

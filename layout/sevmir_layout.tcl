@@ -1,5 +1,5 @@
-# sevmir layout: draws the leaf cells sevmir_startup and sevmir_core from the kit's Magic
-# device generators, and writes build/layout/sevmir_startup.gds and sevmir_core.gds.
+# sevmir layout: draws the leaf cells sevmir_startup, sevmir_core and sevmir_bank from the kit's
+# Magic device generators, and writes each to build/layout/CELL.gds.
 # Run from the project's root with 'make layout'. Lengths are in um.
 
 # --- drawing -------------------------------------------------------------------------------
@@ -434,8 +434,11 @@ pin PDB m2 [lindex [lsort -real $on(PDB)] 0] $trk(PDB) 4
 pin VBN m2 [lindex $on(VBN) 0] $trk(VBN) 5
 pin VCM m2 [lindex $on(VCM) 0] $trk(VCM) 8
 
+# the mirror bank
+source layout/sevmir_bank.tcl
+
 # --- write ------------------------------------------------------------------------------
-foreach cell {sevmir_startup sevmir_core} {
+foreach cell {sevmir_startup sevmir_core sevmir_bank} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -48,15 +48,20 @@ xps3c ISRC3X vcpf ps3 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=
 * No DC current flows in the resistors, so the filters cost no ratio. A clamp on a filtered
 * node would leak through its resistor at 125 C, so power-down reaches them through the
 * resistors (time constants of 1.5 to 4 us).
-xrfp VBP vbpf VSS sky130_fd_pr__res_high_po_0p35 l=200
+* Resistors in 100 um segments and capacitors in 50/14 um fingers, as drawn. Each segment
+* brings its own end resistance (0.3% more in all), and the fingers keep the gate area.
+xrfp1 VBP rfp VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrfp2 rfp vbpf VSS sky130_fd_pr__res_high_po_0p35 l=100
 * 10 pF beside the 8 pF of the ISRC3X gates
-xcfp VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=10 nf=2 ad=40.6 as=40.6 pd=281.16 ps=281.16
-xrfc VCP vcpf VSS sky130_fd_pr__res_high_po_0p35 l=200
-xcfc VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xcfp VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
+xrfc1 VCP rfc VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrfc2 rfc vcpf VSS sky130_fd_pr__res_high_po_0p35 l=100
+xcfc VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrfn VBB vbbf VSS sky130_fd_pr__res_high_po_0p35 l=100
-xcfn VSS vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=10 nf=2 ad=40.6 as=40.6 pd=281.16 ps=281.16
-xrfcn VCN vcnf VSS sky130_fd_pr__res_high_po_0p35 l=200
-xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xcfn VSS vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
+xrfcn1 VCN rfcn VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrfcn2 rfcn vcnf VSS sky130_fd_pr__res_high_po_0p35 l=100
+xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * power-down clamp
 xmc VBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
