@@ -9,7 +9,7 @@ SETUP = $(VENV)/setup.stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
 PYTHON_EXE ?= python3
-LAYOUT = build/layout/sevmir_startup.gds build/layout/sevmir_core.gds build/layout/sevmir_biasgen.gds
+LAYOUT = $(foreach cell,sevmir_startup sevmir_core sevmir_biasgen sevmir_bank,build/layout/$(cell).gds)
 MODEL = build/model/sevmir.osdi
 # The scripts in build/venv/bin name this folder in their first line, and signoff runs faults
 # in a copy of the project. We call modules with python -m, which works in the copy too.
@@ -30,9 +30,9 @@ setup: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn start-up, core and bias generator, one GDS each
+# the drawn cells, one GDS each
 # Magic exits 0 even when its script stops, so the GDS files are checked.
-$(LAYOUT): layout/sevmir_layout.tcl layout/sevmir_biasgen.tcl
+$(LAYOUT): layout/sevmir_layout.tcl layout/sevmir_macro.tcl
 	mkdir -p build/layout
 	rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sevmir_layout.tcl </dev/null

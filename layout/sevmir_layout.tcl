@@ -1,6 +1,7 @@
-# sevmir layout: draws the leaf cells sevmir_startup, sevmir_core and sevmir_biasgen (in
-# sevmir_biasgen.tcl) from the kit's Magic device generators, and writes one GDS file for
-# each into build/layout. Run from the project's root with 'make layout'. Lengths are in um.
+# sevmir layout: draws the leaf cells sevmir_startup and sevmir_core here, and sevmir_biasgen,
+# sevmir_bank and the top cell sevmir in sevmir_macro.tcl, from the kit's Magic device
+# generators, and writes one GDS file for each into build/layout. Run from the project's root
+# with 'make layout'. Lengths are in um.
 
 # --- drawing -------------------------------------------------------------------------------
 
@@ -134,6 +135,7 @@ proc ntap {x y1 y2} {
 proc land {x y {stack 0}} {
     if {$stack} { v1 $x $y }
     foreach dx {-0.28 0.28} { v2 [expr {$x + $dx}] $y }
+    r m2 {$x - 0.465} {$y - 0.185} {$x + 0.465} {$y + 0.185}
     r m3 {$x - 0.7} {$y - 0.7} {$x + 0.7} {$y + 0.7}
 }
 
@@ -460,10 +462,10 @@ land [expr {$XP + 11}] $trk(PDB)
 land [lindex $on(VBN) 0] $trk(VBN)
 land [lindex $on(VCM) 0] $trk(VCM)
 
-source layout/sevmir_biasgen.tcl
+source layout/sevmir_macro.tcl
 
 # --- write ------------------------------------------------------------------------------
-foreach cell {sevmir_startup sevmir_core sevmir_biasgen} {
+foreach cell {sevmir_startup sevmir_core sevmir_biasgen sevmir_bank} {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2
