@@ -9,7 +9,7 @@ SETUP = $(VENV)/setup.stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
 PYTHON_EXE ?= python3
-LAYOUT = $(foreach cell,sevmir_startup sevmir_core sevmir_biasgen sevmir_bank,build/layout/$(cell).gds)
+LAYOUT = $(foreach cell,sevmir_startup sevmir_core sevmir_biasgen sevmir_bank sevmir,build/layout/$(cell).gds)
 MODEL = build/model/sevmir.osdi
 # The scripts in build/venv/bin name this folder in their first line, and signoff runs faults
 # in a copy of the project. We call modules with python -m, which works in the copy too.
@@ -35,7 +35,9 @@ test: $(SETUP)
 $(LAYOUT): layout/sevmir_layout.tcl layout/sevmir_macro.tcl
 	mkdir -p build/layout
 	rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sevmir_layout.tcl </dev/null
+	for part in leaves top; do \
+		SEVMIR_WRITE=$$part magic -dnull -noconsole -rcfile $(MAGICRC) layout/sevmir_layout.tcl </dev/null; \
+	done
 	for gds in $(LAYOUT); do test -s $$gds || exit 1; done
 
 layout: $(LAYOUT)

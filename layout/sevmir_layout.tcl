@@ -281,7 +281,11 @@ v2 $G(xr) 179.5
 r m3 {$X0 - 2} 179 {$G(xr) + 0.185} 180
 r m1 {$G(x) - 0.145} $G(g1) {$G(x) + 0.145} 191.5
 pin PDB m1 $G(x) 185.5 4
+# PDB down the right edge on metal3, to meet the top cell's strap at the bottom
 land $G(x) 191.2 1
+r m3 $G(x) 190.5 {$X0 + 31.4} 191.9
+r m3 {$X0 + 30.6} 2.3 {$X0 + 31.4} 191.9
+r m3 {$X0 + 30.3} 2.3 {$X0 + 31.7} 3.7
 # xmpdn, VBN to VSS: source down to the ring, drain down to metal3 and over to VBN
 fet nfet 1 0.15 [expr {$X0 + 25}] 9.155
 r m1 {$G(xl) - 0.115} 0.3 {$G(xl) + 0.115} $G(bot)
@@ -315,7 +319,7 @@ pin VSS m1 $X0 0.3 2
 
 # --- landings for the top cell -----------------------------------------------------------
 # VDD on the mirror row's source bus, VSS on the NMOS row's, and the ports on metal1 straps
-foreach dx {-30 -21 -12 -5 4 12 21 30} { land [expr {$X0 + $dx}] 182 }
+foreach dx {-30 -21 -12 -5 4 12 20 27} { land [expr {$X0 + $dx}] 182 }
 foreach dx {-27 -18 -9 9 18 27} { land [expr {$X0 + $dx}] 30 }
 land [expr {$X0 - 20}] [expr {$y2 + 25.29}] 1
 land [expr {$X0 - 20}] [expr {$gc + 0.3}] 1
@@ -441,7 +445,10 @@ v1 [expr {$XP + 8.5}] [expr {$ys + 25.29}]
 v2 [expr {$XP + 8.5}] [expr {$ys + 25.29}]
 lappend on(VCP) [expr {$XP + 8.5}]
 
-# the channel's tracks, each from its first riser to its last
+# the channel's tracks, each from its first riser to its last; PDB and VCM run on to the top
+# cell's landings
+lappend on(PDB) [expr {$XP + 40}]
+lappend on(VCM) [expr {$XP + 20}]
 foreach net [array names trk] {
     set xs [lsort -real $on($net)]
     r m2 {[lindex $xs 0] - 0.3} {$trk($net) - 0.15} {[lindex $xs end] + 0.3} {$trk($net) + 0.15}
@@ -458,14 +465,18 @@ land [expr {$XP + 2.25}] [expr {$ys + 25.29}] 1
 land [expr {$XP + 1.5}] 35
 foreach x {20 40 60} { land [expr {$XP + $x}] 0.3 1 }
 land [expr {$XP + 14}] $trk(PD)
-land [expr {$XP + 11}] $trk(PDB)
+land [expr {$XP + 40}] $trk(PDB)
 land [lindex $on(VBN) 0] $trk(VBN)
-land [lindex $on(VCM) 0] $trk(VCM)
+land [expr {$XP + 20}] $trk(VCM)
 
 source layout/sevmir_macro.tcl
 
 # --- write ------------------------------------------------------------------------------
-foreach cell {sevmir_startup sevmir_core sevmir_biasgen sevmir_bank} {
+# Magic leaves the poly resistor implant out of a generated resistor that it writes a second
+# time in one session, so 'make layout' runs this script twice: SEVMIR_WRITE=leaves writes the
+# four leaves, and SEVMIR_WRITE=top writes the top cell with them.
+array set written {leaves {sevmir_startup sevmir_core sevmir_biasgen sevmir_bank} top sevmir}
+foreach cell $written($env(SEVMIR_WRITE)) {
     load $cell
     select top cell
     lassign [box values] x1 y1 x2 y2

@@ -513,3 +513,123 @@ foreach {a ka ya b kb yb} [list xnr VBB 17.5 ISNK1X ISNK1X 17.5 xnr VBB 17.5 ISN
     puts [format "centroid %s (%.3f, %.3f) um, %s (%.3f, %.3f) um, offset (%.3f, %.3f) um" \
         $a $ca $ya $b $cb $yb [expr {$cb - $ca}] [expr {$yb - $ya}]]
 }
+
+# ===========================================================================================
+# sevmir, the top cell
+# ===========================================================================================
+# The bias generator, core and bank stand side by side with their PMOS rows at one height, so a
+# gradient across the macro moves M3 and the bank's units alike. The start-up sits under the
+# bias generator, its sense column below the generator and its long strip under the core.
+# Signals run on metal4 and drop onto the leaves' metal3 landings. VDD and VSS are metal5
+# straps; VDD covers every PMOS mirror row at y = 176 to 194.4.
+cellname create sevmir
+load sevmir
+set BX -45.0
+set KX 70.0
+set SX -45.0
+set SY -45.5
+foreach {cell id x y} [list sevmir_biasgen xbiasgen $BX 0 sevmir_core xcore 0 0 \
+        sevmir_bank xbank $KX 0 sevmir_startup xstartup $SX $SY] {
+    box values 0um 0um 0um 0um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $id
+}
+
+# a wire of width w through the points, each leg horizontal or vertical
+proc wire {layer w args} {
+    set h [expr {$w / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] xa ya xb yb
+        r $layer {min($xa, $xb) - $h} {min($ya, $yb) - $h} {max($xa, $xb) + $h} {max($ya, $yb) + $h}
+    }
+}
+
+# via3 onto a leaf's metal3; via3 and via4 up to metal5 (a supply stack on a 1.4 um landing)
+proc v3 {x y} {
+    foreach l {m3 m4} { r $l {$x - 0.3} {$y - 0.3} {$x + 0.3} {$y + 0.3} }
+    r via3 {$x - 0.16} {$y - 0.16} {$x + 0.16} {$y + 0.16}
+}
+proc v4 {x y} {
+    r m4 {$x - 0.7} {$y - 0.7} {$x + 0.7} {$y + 0.7}
+    r m5 {$x - 1.0} {$y - 1.0} {$x + 1.0} {$y + 1.0}
+    r via4 {$x - 0.6} {$y - 0.6} {$x + 0.6} {$y + 0.6}
+}
+proc stack {x y} {
+    foreach l {m3 m4} { r $l {$x - 0.7} {$y - 0.7} {$x + 0.7} {$y + 0.7} }
+    r via3 {$x - 0.5} {$y - 0.5} {$x + 0.5} {$y + 0.5}
+    v4 $x $y
+}
+
+# --- signals on metal4 ------------------------------------------------------------------
+# Landings, from the leaves: bias generator ports at x = BX + 41.4, core risers of VBP (x 32.1)
+# and VBN (x 35.1), bank ports at x = KX + 0.7 and KX + 109.3, start-up landings on its tracks.
+set xg [expr {$BX + 41.4}]
+set xk [expr {$KX + 0.7}]
+set xo [expr {$KX + 109.3}]
+wire m4 1.0 [expr {$SX + 5.75}] [expr {$SY + 79.57}] [expr {$SX + 5.75}] 188 32.1 188
+wire m4 1.0 32.1 150 $xk 150
+foreach {x y} [list [expr {$SX + 5.75}] [expr {$SY + 79.57}] $xg 188 32.1 188 32.1 150 $xk 150] { v3 $x $y }
+
+wire m4 1.4 [expr {$SX + 12}] [expr {$SY + 79}] [expr {$SX + 12}] 125.5 $xo 125.5
+wire m4 1.0 13.6 125.5 13.6 138.97
+foreach {x y} [list [expr {$SX + 12}] [expr {$SY + 79}] $xg 125.9 $xk 125.1 13.6 138.97] { v3 $x $y }
+
+wire m4 1.0 [expr {$SX + 23.5}] [expr {$SY + 26.2}] [expr {$SX + 23.5}] 85.1 13.6 85.1
+wire m4 1.0 [expr {$SX + 23.5}] 76 $xg 76
+foreach {x y} [list [expr {$SX + 23.5}] [expr {$SY + 26.2}] $xg 76 13.6 85.1] { v3 $x $y }
+
+wire m4 1.0 $xg 80 68.5 80 68.5 60 $xo 60
+foreach {x y} [list $xg 80 $xk 60] { v3 $x $y }
+
+# PD along the bottom, up to the bias generator and the core over metal5
+wire m4 1.0 [expr {$SX + 17.5}] [expr {$SY + 22.2}] [expr {$SX + 17.5}] -28 $xo -28
+wire m4 1.0 $xk -28 $xk -21.6
+wire m4 1.0 -1.5 49.2 $xg 49.2
+foreach {x ya yb} {-1.5 -28 49.2 58.6 -28 11.5} {
+    wire m5 1.6 $x $ya $x $yb
+    foreach y [list $ya $yb] { v4 $x $y }
+}
+foreach {x y} [list [expr {$SX + 17.5}] [expr {$SY + 22.2}] $xk -21.6 $xg 49.2 58.6 11.5] { v3 $x $y }
+
+# PDB from the start-up to the bias generator and to the core's riser at its bottom right
+wire m4 1.0 [expr {$SX + 43.5}] [expr {$SY + 20.6}] [expr {$SX + 43.5}] 46.8 $xg 46.8
+wire m4 1.0 [expr {$SX + 43.5}] -8 64.6 -8 64.6 3
+foreach {x y} [list [expr {$SX + 43.5}] [expr {$SY + 20.6}] $xg 46.8 64.6 3] { v3 $x $y }
+
+# VBN over metal5 from the start-up's kick to the core, and M2's gates joined to it
+set xn [expr {$SX + 69.25}]
+wire m5 1.6 $xn [expr {$SY + 19.8}] $xn 8 35.1 8
+foreach {x y} [list $xn [expr {$SY + 19.8}] 35.1 8] {
+    v3 $x $y
+    v4 $x $y
+}
+v1 35.1 51.1
+v2 35.1 51.1
+
+# --- supplies on metal5 -------------------------------------------------------------------
+r m5 $BX 176 [expr {$KX + 110}] 194.4
+foreach x {2 13 22.5 33 41.4} { stack [expr {$BX + $x}] 182 }
+foreach x {3.6 12.6 21.6 28.6 37.6 45.6 53.6 60.6} { stack $x 182 }
+for {set x 10} {$x < 110} {incr x 12} { stack [expr {$KX + $x}] 182 }
+wire m5 3.2 [expr {$SX + 5}] [expr {$SY + 35}] [expr {$SX + 5}] 177
+stack [expr {$SX + 5}] [expr {$SY + 35}]
+
+r m5 3 16.5 [expr {$KX + 101}] 31
+wire m5 1.6 5 [expr {$SY - 0.5}] 5 70 [expr {$BX + 17}] 70
+wire m5 1.6 [expr {$SX + 22.7}] [expr {$SY - 0.5}] [expr {$SX + 64.3}] [expr {$SY - 0.5}]
+foreach x {6.6 15.6 24.6 42.6 51.6 60.6} { stack $x 30 }
+foreach x {20 35 70 85 100} { stack [expr {$KX + $x}] 17.5 }
+foreach x {17 30.5 41.4} { stack [expr {$BX + $x}] 70 }
+foreach x {23.5 43.5 63.5} { stack [expr {$SX + $x}] [expr {$SY + 0.3}] }
+
+# --- ports and inner nets ----------------------------------------------------------------
+pin VDD m5 [expr {$KX / 2.0}] 194 1
+pin VSS m5 [expr {$SX + 43.5}] [expr {$SY - 0.5}] 2
+pin PD m4 [expr {$xo + 0.3}] -28 3
+foreach {name index y} {ISNK1X 4 62.5 ISNK2X 5 67.5 ISNKH 6 72.5 ISRC3X 7 130} {
+    pin $name m3 $xo $y $index
+}
+pin VCN m4 [expr {$xo + 0.3}] 60 8
+pin VCP m4 [expr {$xo + 0.3}] 125.5 9
+foreach {name x y} [list VBP 20 188 VCM 0 85.1 PDB 30 -8] { pin $name m4 $x $y }
+pin VBN m5 30 8
