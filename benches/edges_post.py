@@ -14,7 +14,10 @@ def main():
     def last(name):
         return plot.vector(name).real[-1]
 
-    core = figures.core_current(last("v(xdut.xcore.vr)"), last("v(rep)"))
+    # With the whole macro extracted, signoff names the core's node xdut.xcore_vr.
+    vr = "v(xdut.xcore.vr)" if "v(xdut.xcore.vr)" in plot else "v(xdut.xcore_vr)"
+
+    core = figures.core_current(last(vr), last("v(rep)"))
     # Both held sources carry the output current against their own sign.
     errors = {
         "1x": float(compliance.ratio_error_pct(-last("i(vs1)"), core, figures.RATIOS["1x"])),

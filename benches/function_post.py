@@ -20,7 +20,10 @@ def main():
     def last(name):
         return plot.vector(name).real[-1]
 
-    core = figures.core_current(last("v(xdut.xcore.vr)"), last("v(rep)"))
+    # With the whole macro extracted, signoff names the core's node xdut.xcore_vr.
+    vr = "v(xdut.xcore.vr)" if "v(xdut.xcore.vr)" in plot else "v(xdut.xcore_vr)"
+
+    core = figures.core_current(last(vr), last("v(rep)"))
     outputs = {name: last(f"i({probe})") for name, probe in PROBES.items()}
     errors, worst = figures.ratio_errors(outputs, core)
     supply = figures.supply_current(last("i(vdd)"), outputs["3x"])
