@@ -17,7 +17,7 @@ xstartup vdd 0 pd pdb vbn vbp vcp vcm sevmir_startup
 xcore vdd 0 pd pdb vbn vbn2 vbp vcp vcm sevmir_core
 xbiasgen vdd 0 pd pdb vbp vcp vcn vcm sevmir_biasgen
 xbank vdd 0 pd vbp vcp vcn snk1 snk2 snkh src3 sevmir_bank
-xwires 0 vbn vbp vcp vcn vcm pd pdb sevmir_wires
+xwires vdd 0 vbn vbp vcp vcn vcm pd pdb sevmir_wires
 
 * loop opened at vbn2, closed for DC through the inductor
 lbreak vbn vbn2 1e9

@@ -68,7 +68,7 @@ TRANSISTOR_HEAD = """.include {header}
 .include {root}/benches/loads.spice
 .include {root}/benches/wires.spice"""
 TRANSISTOR_DUT = """xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
-xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb sevmir_wires"""
+xwires vdd 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb sevmir_wires"""
 TRANSISTOR_SAVES = "v(xdut.xcore.vr) v(rep) i(vdd) i(vs1) i(vs2) i(vsh) i(vs3) v(vcn) v(vcp)"
 
 MODEL_HEAD = """.include {header}

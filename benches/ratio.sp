@@ -19,7 +19,7 @@ vsweepp sp 0 pwl(0 0 10u -0.03 30u -0.03 130u {vdd - 0.4})
 
 * one macro for each swept output, the others on their client pairs
 xdut1 vdd 0 pd a1 a2 ah a3 acn acp sevmir
-xwires1 0 xdut1.vbn xdut1.vbp acp acn xdut1.vcm pd xdut1.pdb sevmir_wires
+xwires1 vdd 0 xdut1.vbn xdut1.vbp acp acn xdut1.vcm pd xdut1.pdb sevmir_wires
 rs1 sn s1 100
 vp1 s1 a1 0
 xla2 a2 vddl vcmn sevmir_pairn w=40
@@ -29,7 +29,7 @@ xcna acn vddl low sevmir_cascn
 xcpa acp vddl high sevmir_cascp
 
 xdut2 vdd 0 pd b1 b2 bh b3 bcn bcp sevmir
-xwires2 0 xdut2.vbn xdut2.vbp bcp bcn xdut2.vcm pd xdut2.pdb sevmir_wires
+xwires2 vdd 0 xdut2.vbn xdut2.vbp bcp bcn xdut2.vcm pd xdut2.pdb sevmir_wires
 rs2 sn s2 100
 vp2 s2 b2 0
 xlb1 b1 vddl vcmn sevmir_pairn w=20
@@ -39,7 +39,7 @@ xcnb bcn vddl low sevmir_cascn
 xcpb bcp vddl high sevmir_cascp
 
 xdut3 vdd 0 pd c1 c2 ch c3 ccn ccp sevmir
-xwires3 0 xdut3.vbn xdut3.vbp ccp ccn xdut3.vcm pd xdut3.pdb sevmir_wires
+xwires3 vdd 0 xdut3.vbn xdut3.vbp ccp ccn xdut3.vcm pd xdut3.pdb sevmir_wires
 rsh sn sh 100
 vph sh ch 0
 xlc1 c1 vddl vcmn sevmir_pairn w=20
@@ -49,7 +49,7 @@ xcnc ccn vddl low sevmir_cascn
 xcpc ccp vddl high sevmir_cascp
 
 xdut4 vdd 0 pd d1 d2 dh d3 dcn dcp sevmir
-xwires4 0 xdut4.vbn xdut4.vbp dcp dcn xdut4.vcm pd xdut4.pdb sevmir_wires
+xwires4 vdd 0 xdut4.vbn xdut4.vbp dcp dcn xdut4.vcm pd xdut4.pdb sevmir_wires
 vp3 d3 s3 0
 rs3 s3 sp 100
 xld1 d1 vddl vcmn sevmir_pairn w=20

@@ -16,7 +16,7 @@ vpd pdin 0 0
 rpd pdin pd 5k
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp sevmir
-xwires 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb sevmir_wires
+xwires vdd 0 xdut.vbn xdut.vbp vcp vcn xdut.vcm pd xdut.pdb sevmir_wires
 
 * The pair's common mode follows a replica of one pair device at 20 uA with its source
 * held at 0.6 V, so that the tail sits near 0.5 V and then 0.7 V at every corner.

@@ -130,6 +130,13 @@ proc ntap {x y1 y2} {
     v1 $x $bus(VDD)
 }
 
+# a metal3 rail over a metal2 supply bus, joined to it by a row of via2, under the top cell's
+# rows of via3 and via4
+proc rail {x1 x2 y} {
+    r via2 $x1 {$y - 0.14} $x2 {$y + 0.14}
+    r m3 {$x1 - 0.1} {$y - 0.7} {$x2 + 0.1} {$y + 0.7}
+}
+
 # a metal3 landing for the top cell's via3, on a metal2 bus (two via2) or, with stack 1, on a
 # metal1 strap (via1 and via2 under it)
 proc land {x y {stack 0}} {
@@ -318,8 +325,9 @@ pin VDD m1 $X0 193.7 1
 pin VSS m1 $X0 0.3 2
 
 # --- landings for the top cell -----------------------------------------------------------
-# VDD on the mirror row's source bus, VSS on the NMOS row's, and the ports on metal1 straps
-foreach dx {-30 -21 -12 -5 4 12 20 27} { land [expr {$X0 + $dx}] 182 }
+# VDD along the mirror row's source bus, VSS on the NMOS row's, and the ports on metal1 straps
+rail [expr {$X0 - 32.7}] [expr {$X0 - 2.5}] 182
+rail [expr {$X0 - 0.5}] [expr {$X0 + 30.1}] 182
 foreach dx {-27 -18 -9 9 18 27} { land [expr {$X0 + $dx}] 30 }
 land [expr {$X0 - 20}] [expr {$y2 + 25.29}] 1
 land [expr {$X0 - 20}] [expr {$gc + 0.3}] 1
@@ -462,7 +470,7 @@ pin VCM m2 [lindex $on(VCM) 0] $trk(VCM) 8
 
 # landings for the top cell: VCP lands on its riser
 land [expr {$XP + 2.25}] [expr {$ys + 25.29}] 1
-land [expr {$XP + 1.5}] 35
+rail [expr {$XP - 2.6}] [expr {$XP + 4.1}] 35
 foreach x {20 40 60} { land [expr {$XP + $x}] 0.3 1 }
 land [expr {$XP + 14}] $trk(PD)
 land [expr {$XP + 40}] $trk(PDB)

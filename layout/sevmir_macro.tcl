@@ -193,10 +193,12 @@ m3rise 25 [list [list [expr {$y1 + 25.29}] v1] 126 78 $trk(VCP)]
 m3rise 36 [list 110 $trk(VDD)]
 
 # --- supply landings and ports --------------------------------------------------------
-foreach x {2.0 13.0 22.5 33.0} { land $x 182 }
+rail 0.9 23.8 182
+rail 26.2 41.9 182
+pin VDD m3 41.4 182 1
 foreach x {9.0 17.0 22.5 30.5} { land $x 70 }
-foreach {name index y} [list VDD 1 182 VSS 2 70 PD 3 $trk(PD) PDB 4 $trk(PDB) VBP 5 188 VCP 6 126 \
-        VCN 7 80 VCM 8 76] {
+foreach {name index y} [list VSS 2 70 PD 3 $trk(PD) PDB 4 $trk(PDB) VBP 5 188 VCP 6 126 VCN 7 80 \
+        VCM 8 76] {
     land 41.4 $y
     pin $name m3 41.4 $y $index
 }
@@ -230,14 +232,15 @@ proc v12 {x y} {
 
 # --- PMOS rows: mirror units and their cascodes, 34 finger positions at 3 um ----------------
 # Every row strap covers a run of fingers on one gate net. The lower net of a row takes a
-# metal2 line over its straps; the upper net rises from each of its straps to a line above.
-proc straps {y xs gates lower upper xlow xup} {
+# metal2 line over its straps; the upper net, and a third if any, rise from each of their
+# straps to lines above.
+proc straps {y xs gates lower upper xlow xup {third {}} {xthird 0}} {
     set runs {}
     set x0 [lindex $xs 0]
     set last [lindex $gates 0]
     foreach x [concat $xs end] g [concat $gates end] {
         if {$g ne $last} {
-            if {$last in [list $lower $upper]} { lappend runs $last $x0 $xprev }
+            if {$last in [list $lower $upper $third]} { lappend runs $last $x0 $xprev }
             set x0 $x
             set last $g
         }
@@ -245,14 +248,20 @@ proc straps {y xs gates lower upper xlow xup} {
     }
     set ylow [expr {$y + 25.29}]
     set yup [expr {$y + 26.27}]
+    set ythird [expr {$y + 28.6}]
     set xmax($lower) $xlow
     set xmax($upper) $xup
+    set xmax($third) $xthird
     foreach {g a b} $runs {
         set xm [expr {($a + $b) / 2.0}]
+        # The third net's line lies over the next row's ends, so its riser takes a finger's
+        # centre, clear of that row's strips and n-taps.
+        if {$g eq $third} { set xm [expr {$a + 3.0 * floor(($b - $a) / 6.0)}] }
         r m1 {$a - 0.48} {$y + 25.025} {$b + 0.48} {$y + 25.555}
-        if {$g eq $upper} {
-            r m1 {$xm - 0.16} {$y + 25.4} {$xm + 0.16} {$yup + 0.16}
-            v1 $xm $yup
+        if {$g eq $upper || $g eq $third} {
+            set yl [expr {$g eq $upper ? $yup : $ythird}]
+            r m1 {$xm - 0.16} {$y + 25.4} {$xm + 0.16} {$yl + 0.16}
+            v1 $xm $yl
         } else {
             v1 $xm $ylow
         }
@@ -262,6 +271,10 @@ proc straps {y xs gates lower upper xlow xup} {
     r m2 $xup {$yup - 0.16} $xmax($upper) {$yup + 0.16}
     v2 $xlow $ylow
     v2 $xup $yup
+    if {$third ne ""} {
+        r m2 $xthird {$ythird - 0.16} $xmax($third) {$ythird + 0.16}
+        v2 $xthird $ythird
+    }
 }
 
 set XM 56.0
@@ -275,13 +288,14 @@ foreach x [list [expr {$XM - 36}] [expr {$XM - 24}] [expr {$XM - 12}] $XM [expr 
 }
 
 # Mirror row ABCD DCBA four times: xpr (A, gate VBP) and xps1 to xps3 (B to D, gate vbpf).
-# The cascode row holds xprc's eight fingers over A and one xps cascode over a finger each of
-# B, C and D beside the centre. Every other place is a VDD dummy, as are both row ends.
+# The cascode row holds xprc's eight fingers over A and the three xps cascodes at the right end,
+# next to the ISRC3X pad, so that the output's line stays short. Every other inner place (E) is
+# a MOS capacitor on vbpf, and both row ends are VDD dummies.
 set mrow -ABCDDCBAABCDDCBAABCDDCBAABCDDCBA-
-set crow -A------AA----CBAA--D---AA------A-
+set crow -AEEEEEEAAEEEEEEAAEEEEEEAAEEEBCDA-
 array set mdev {A {1 pr VBP VDD} B {1 ps1 vbpf VDD} C {1 ps2 vbpf VDD} D {1 ps3 vbpf VDD}}
 array set cdev {A {1 VBB VCP pr} B {0.5 ISRC3X vcpf ps1} C {0.5 ISRC3X vcpf ps2} \
-    D {0.5 ISRC3X vcpf ps3} - {1 VDD VDD VDD}}
+    D {0.5 ISRC3X vcpf ps3} E {1 VDD vbpf VDD} - {1 VDD VDD VDD}}
 set mdev(-) $cdev(-)
 
 # a row of fingers by its string; returns the gate net of every place
@@ -300,12 +314,12 @@ set px {}
 for {set i 0} {$i < [string length $mrow]} {incr i} { lappend px [expr {$XM + ($i - 16.5) * 3.0}] }
 
 # cascode row
-foreach {net y} {pr 92 ps1 96 ps2 100 ps3 104 VBB 120 ISRC3X 130} {
-    hbus $net $y 8 108
+foreach {net y x1} {pr 92 8 ps1 96 8 ps2 100 8 ps3 104 8 VBB 120 8 ISRC3X 130 92} {
+    hbus $net $y $x1 108
     set ybus($net) $y
 }
 sbus VDD 110 2.4 109.6
-straps $y2 $px [bankrow $y2 $crow cdev] vcpf VCP 7.5 3.0
+straps $y2 $px [bankrow $y2 $crow cdev] vcpf VCP 7.5 3.0 vbpf 6.0
 
 # mirror row
 foreach {net y} {pr 146 ps1 152 ps2 158 ps3 164} { hbus $net $y 8 108 }
@@ -394,7 +408,7 @@ foreach x {17.23 32.91} {
     tap psd [expr {$x - 0.25}] -23.7 [expr {$x + 0.25}] 26.3
     v1 $x 17.5
 }
-foreach x $cx pg {vbpf vbpf vcpf} ng {vbbf vbbf vcnf} {
+foreach x $cx pg {vbpf vbpf vcpf} ng {vcnf vbbf vbbf} {
     fet pfet 50 14 $x 55.44
     foreach s {xl xr} { v1 $G($s) 55 }
     set yg [expr {$pg eq "vbpf" ? 81.2 : 81.9}]
@@ -406,7 +420,7 @@ foreach x $cx pg {vbpf vbpf vcpf} ng {vbbf vbbf vcnf} {
     r m1 {$x - 0.3} $G(g1) {$x + 0.3} {$yg + 0.16}
     v1 $x $yg
 }
-foreach {x1 x2 y} {6.0 25.07 81.2 7.5 40.75 81.9 9.39 54.3 27.3 40.75 51.3 28.2} {
+foreach {x1 x2 y} {6.0 25.07 81.2 7.5 40.75 81.9 25.07 54.3 27.3 9.39 51.3 28.2} {
     r m2 $x1 {$y - 0.16} $x2 {$y + 0.16}
 }
 # the capacitor well's ring to the PMOS rows' ring, across the p-tap ring's top side, which
@@ -491,7 +505,7 @@ pad PD 3 0.7 -21.6 60
 foreach {name index y} {ISNK1X 7 62.5 ISNK2X 8 67.5 ISNKH 9 72.5 ISRC3X 10 130} {
     pad $name $index 109.3 $y 108
 }
-for {set x 10} {$x < 110} {incr x 12} { land $x 182 }
+rail 7.0 109.3 182
 foreach x {20 35 70 85 100} { land $x 17.5 }
 pin VDD m3 10 182 1
 pin VSS m3 20 17.5 2
@@ -521,7 +535,7 @@ foreach {a ka ya b kb yb} [list xnr VBB 17.5 ISNK1X ISNK1X 17.5 xnr VBB 17.5 ISN
 # gradient across the macro moves M3 and the bank's units alike. The start-up sits under the
 # bias generator, its sense column below the generator and its long strip under the core.
 # Signals run on metal4 and drop onto the leaves' metal3 landings. VDD and VSS are metal5
-# straps; VDD covers every PMOS mirror row at y = 176 to 194.4.
+# straps; VDD covers the mirror rows from y = 140 to 194.4.
 cellname create sevmir
 load sevmir
 set BX -45.0
@@ -607,12 +621,22 @@ v1 35.1 51.1
 v2 35.1 51.1
 
 # --- supplies on metal5 -------------------------------------------------------------------
-r m5 $BX 176 [expr {$KX + 110}] 194.4
-foreach x {2 13 22.5 33 41.4} { stack [expr {$BX + $x}] 182 }
-foreach x {3.6 12.6 21.6 28.6 37.6 45.6 53.6 60.6} { stack $x 182 }
-for {set x 10} {$x < 110} {incr x 12} { stack [expr {$KX + $x}] 182 }
-wire m5 3.2 [expr {$SX + 5}] [expr {$SY + 35}] [expr {$SX + 5}] 177
-stack [expr {$SX + 5}] [expr {$SY + 35}]
+# VDD is one plate over the mirror rows, with rows of via3 and via4 down to the leaves' rails on
+# every mirror row's source bus, and a leg to the start-up's sense copy. The rail of the bias
+# generator's left part makes room for VBP's metal4.
+proc vrail {x1 x2 y} {
+    r m4 $x1 {$y - 0.7} $x2 {$y + 0.7}
+    r via3 {$x1 + 0.1} {$y - 0.5} {$x2 - 0.1} {$y + 0.5}
+    r via4 {$x1 + 0.1} {$y - 0.59} {$x2 - 0.1} {$y + 0.59}
+}
+r m5 $BX 140 [expr {$KX + 110}] 194.4
+foreach {x1 x2} [list [expr {$BX + 0.8}] [expr {$SX + 4.3}] [expr {$SX + 7.2}] [expr {$BX + 23.9}] \
+        [expr {$BX + 26.1}] [expr {$BX + 42.0}] 0.8 31.2 33.0 63.8 [expr {$KX + 6.9}] [expr {$KX + 109.4}]] {
+    vrail $x1 $x2 182
+}
+wire m5 3.2 [expr {$SX + 5}] [expr {$SY + 35}] [expr {$SX + 5}] 141
+vrail [expr {$SX + 0.8}] [expr {$SX + 7.7}] [expr {$SY + 35}]
+r m5 [expr {$SX + 0.5}] [expr {$SY + 34}] [expr {$SX + 8.0}] [expr {$SY + 36}]
 
 r m5 3 16.5 [expr {$KX + 101}] 31
 wire m5 1.6 5 [expr {$SY - 0.5}] 5 70 [expr {$BX + 17}] 70
