@@ -12,7 +12,7 @@ cvbn VBN VSS 1.3f
 cvbp VBP VSS 19.6f
 cvbpd VBP VDD 68.5f
 cvcp VCP VSS 30.5f
-cvcpd VCP VDD 21.1f
+cvcpd VCP VDD 21.5f
 cvcn VCN VSS 23.3f
 cvcnd VCN VDD 1.1f
 cvcm VCM VSS 15.8f

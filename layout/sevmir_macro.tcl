@@ -290,12 +290,12 @@ foreach x [list [expr {$XM - 36}] [expr {$XM - 24}] [expr {$XM - 12}] $XM [expr 
 # Mirror row ABCD DCBA four times: xpr (A, gate VBP) and xps1 to xps3 (B to D, gate vbpf).
 # The cascode row holds xprc's eight fingers over A and the three xps cascodes at the right end,
 # next to the ISRC3X pad, so that the output's line stays short. Every other inner place (E) is
-# a MOS capacitor on vbpf, and both row ends are VDD dummies.
+# a MOS capacitor on vcpf, and both row ends are VDD dummies.
 set mrow -ABCDDCBAABCDDCBAABCDDCBAABCDDCBA-
 set crow -AEEEEEEAAEEEEEEAAEEEEEEAAEEEBCDA-
 array set mdev {A {1 pr VBP VDD} B {1 ps1 vbpf VDD} C {1 ps2 vbpf VDD} D {1 ps3 vbpf VDD}}
 array set cdev {A {1 VBB VCP pr} B {0.5 ISRC3X vcpf ps1} C {0.5 ISRC3X vcpf ps2} \
-    D {0.5 ISRC3X vcpf ps3} E {1 VDD vbpf VDD} - {1 VDD VDD VDD}}
+    D {0.5 ISRC3X vcpf ps3} E {1 VDD vcpf VDD} - {1 VDD VDD VDD}}
 set mdev(-) $cdev(-)
 
 # a row of fingers by its string; returns the gate net of every place
@@ -319,7 +319,7 @@ foreach {net y x1} {pr 92 8 ps1 96 8 ps2 100 8 ps3 104 8 VBB 120 8 ISRC3X 130 92
     set ybus($net) $y
 }
 sbus VDD 110 2.4 109.6
-straps $y2 $px [bankrow $y2 $crow cdev] vcpf VCP 7.5 3.0 vbpf 6.0
+straps $y2 $px [bankrow $y2 $crow cdev] vcpf VCP 7.5 3.0
 
 # mirror row
 foreach {net y} {pr 146 ps1 152 ps2 158 ps3 164} { hbus $net $y 8 108 }

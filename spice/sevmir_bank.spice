@@ -54,12 +54,13 @@ xrfp1 VBP rfp VSS sky130_fd_pr__res_high_po_0p35 l=100
 xrfp2 rfp vbpf VSS sky130_fd_pr__res_high_po_0p35 l=100
 * 10 pF beside the 8 pF of the ISRC3X gates
 xcfp VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
-* 9 pF more in the cascode row's 21 inner spare places, 50/1 um fingers with their gates on vbpf
-* Couplings of the drawn wiring into vbpf take less of VDD's ripple the larger its capacitance.
-xcfb VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=1050 l=1 nf=21 ad=304.5 as=304.5 pd=2112.18 ps=2112.18
 xrfc1 VCP rfc VSS sky130_fd_pr__res_high_po_0p35 l=100
 xrfc2 rfc vcpf VSS sky130_fd_pr__res_high_po_0p35 l=100
 xcfc VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 9 pF more in the cascode row's 21 inner spare places, 50/1 um fingers with their gates on vcpf
+* Wiring couples less of VDD's ripple into vcpf the larger its capacitance. On vbpf the fingers'
+* gate leakage through the filter resistor moved ISRC3X by -0.34% at -40 C and 1.62 V.
+xcfb VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=1050 l=1 nf=21 ad=304.5 as=304.5 pd=2112.18 ps=2112.18
 xrfn VBB vbbf VSS sky130_fd_pr__res_high_po_0p35 l=100
 xcfn VSS vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
 xrfcn1 VCN rfcn VSS sky130_fd_pr__res_high_po_0p35 l=100
