@@ -9,16 +9,16 @@
 
 .subckt sevmir_wires VDD VSS VBN VBP VCP VCN VCM PD PDB
 cvbn VBN VSS 1.3f
-cvbp VBP VSS 19.6f
+cvbp VBP VSS 19.5f
 cvbpd VBP VDD 68.5f
-cvcp VCP VSS 30.5f
+cvcp VCP VSS 30.2f
 cvcpd VCP VDD 21.5f
-cvcn VCN VSS 23.3f
+cvcn VCN VSS 23.2f
 cvcnd VCN VDD 1.1f
 cvcm VCM VSS 15.8f
 cvcmd VCM VDD 1.6f
-cpd PD VSS 39.7f
+cpd PD VSS 41.2f
 cpdd PD VDD 0.6f
 cpdb PDB VSS 22.6f
-cpdbd PDB VDD 3.6f
+cpdbd PDB VDD 3.7f
 .ends sevmir_wires

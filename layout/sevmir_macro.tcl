@@ -339,8 +339,8 @@ foreach {net x} [list pr [expr {$XM - 24}] ps1 [expr {$XM - 12}] ps2 [expr {$XM 
 # straight up in metal1 into the source strip of its 30/0.5 cascode, 1.54 um to the right.
 # A p-tap strip between columns keeps every diffusion within 15 um of a tap.
 set XN 80.0
-ring psd 0 -37.0 109.6 84.3 {b r l}
-sbus VSS 17.5 0 109.6
+ring psd 0 -41.6 109.6 84.3 {b r l}
+sbus VSS 17.5 16.73 109.6
 sbus VSS 52.5 0 109.6
 foreach {net y} {VBB 57.5 ISNK1X 62.5 ISNK2X 67.5 ISNKH 72.5} {
     hbus $net $y 52.3 [expr {$net eq "VBB" ? 108.5 : 110}]
@@ -396,8 +396,8 @@ r m1 51.1 82.6 {$XN + 22.57} 83.2
 hbus VBB -13.8 52.6 91.0
 r m1 54.1 -15.2 {$XN + 21.78} -14.6
 
-# --- filter capacitors: three 50/14 fingers each, PMOS ones in their own n-well ------------
-# xcfp and xcfc above (VDD), xcfn and xcfcn below (VSS), fingers one above the other
+# --- filter capacitors: 50/14 fingers, PMOS ones in their own n-well -----------------------
+# xcfp (two fingers) and xcfc above, on VDD; xcfn's two fingers below, on VSS
 set cx {9.39 25.07 40.75}
 ring nsd 1.2 29.36 48.94 83.0
 r nwell 0.8 28.96 49.34 83.4
@@ -408,35 +408,92 @@ foreach x {17.23 32.91} {
     tap psd [expr {$x - 0.25}] -23.7 [expr {$x + 0.25}] 26.3
     v1 $x 17.5
 }
-foreach x $cx pg {vbpf vbpf vcpf} ng {vcnf vbbf vbbf} {
+foreach x $cx g {vbpf vbpf vcpf} {
     fet pfet 50 14 $x 55.44
     foreach s {xl xr} { v1 $G($s) 55 }
-    set yg [expr {$pg eq "vbpf" ? 81.2 : 81.9}]
-    r m1 {$x - 0.3} $G(g1) {$x + 0.3} {$yg + 0.16}
-    v1 $x $yg
-    fet nfet 50 14 $x 1.455
-    foreach s {xl xr} { v1 $G($s) 17.5 }
-    set yg [expr {$ng eq "vbbf" ? 27.3 : 28.2}]
+    set yg [expr {$g eq "vbpf" ? 81.2 : 81.9}]
     r m1 {$x - 0.3} $G(g1) {$x + 0.3} {$yg + 0.16}
     v1 $x $yg
 }
-foreach {x1 x2 y} {6.0 25.07 81.2 7.5 40.75 81.9 25.07 54.3 27.3 9.39 51.3 28.2} {
+foreach x [lrange $cx 1 end] {
+    fet nfet 50 14 $x 1.455
+    foreach s {xl xr} { v1 $G($s) 17.5 }
+    r m1 {$x - 0.3} $G(g1) {$x + 0.3} 27.46
+    v1 $x 27.3
+}
+foreach {x1 x2 y} {6.0 25.07 81.2 7.5 40.75 81.9 25.07 54.3 27.3} {
     r m2 $x1 {$y - 0.16} $x2 {$y + 0.16}
 }
 # the capacitor well's ring to the PMOS rows' ring, across the p-tap ring's top side, which
 # has no metal1
 r m1 16.98 83.0 17.48 86.4
 
-# --- filter resistors: seven 100 um segments of res_high_po_0p35, a dummy bar each side ----
-# bars b0 .. b8 from the top, heads x +-49.945 .. 52.05 from the centre
+# xcfcn, twelve 8/7.3 fingers in a row under the capacitors, gates strapped on top
+set xcn {}
+for {set k 0} {$k < 12} {incr k} {
+    fet nfet 8 7.3 [expr {5.0 + 8.2 * $k}] -28.645
+    foreach s {xl xr} { v1 $G($s) -29.2 }
+    lappend xcn $G(x)
+}
+r m1 [expr {[lindex $xcn 0] - $G(gw)}] $G(g1) [expr {[lindex $xcn end] + $G(gw)}] $G(g2)
+set ycn [expr {($G(g1) + $G(g2)) / 2.0}]
+r m2 0 -29.36 109.6 -29.04
+foreach x {0.3 109.3} { v1 $x -29.2 }
+
+# --- P filter resistors: ten 40 um segments of res_high_po_0p35 in the capacitors' n-well ---
+# xrfp (VBP to vbpf) and xrfc (VCP to vcpf) stand upright at the cell's left edge, a dummy bar
+# each side, in an n-well below the capacitor well, so that their bodies and the filtered
+# lines to the PMOS rows couple to VDD and not to the substrate.
+box values 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen l 40 guard 0
+set rdefp [instance list celldef gen]
+select cell gen
+delete
+r nwell 0.8 -21.5 16.0 29.0
+set yp 2.0
+for {set k 0} {$k <= 11} {incr k} {
+    set xp($k) [expr {1.5 + 1.2 * $k}]
+    getcell $rdefp child 0 0 parent $xp($k)um ${yp}um
+}
+# a link of two bars' heads, top (1) or bottom (-1)
+proc plink {xa xb side} {
+    global yp
+    set y1 [expr {$yp + $side * 20.3}]
+    set y2 [expr {$yp + $side * 21.7}]
+    r m1 {$xa - 0.125} [expr {min($y1, $y2)}] {$xb + 0.125} [expr {max($y1, $y2)}]
+}
+foreach {k side} {1 -1 2 1 3 -1 4 1 6 -1 7 1 8 -1 9 1} {
+    plink $xp($k) $xp([expr {$k + 1}]) $side
+}
+# terminals: VBP and VCP at the tops of bars 1 and 6, vbpf and vcpf at the feet of bars 5 and 10,
+# each onto its metal3 line by a metal2 stub
+foreach {k y x2} [list 1 [expr {$yp + 20.3}] 4.5 6 [expr {$yp + 21.1}] 3.0 \
+        5 [expr {$yp - 21.7}] 6.0 10 [expr {$yp - 20.9}] 7.5] {
+    v1 $xp($k) $y
+    r m2 [expr {min($xp($k), $x2)}] {$y - 0.16} [expr {max($xp($k), $x2)}] {$y + 0.16}
+    v2 $x2 $y
+    set ystub($x2) $y
+}
+# dummies: both heads joined on the outer side and tied to the capacitor well's ring
+foreach {k dx} {0 -0.3 11 0.5} {
+    set xo [expr {$xp($k) + $dx}]
+    r m1 [expr {min($xo, $xp($k)) - 0.125}] [expr {$yp - 22.1}] [expr {max($xo, $xp($k)) + 0.125}] \
+        [expr {$yp - 19.9}]
+    r m1 [expr {min($xo, $xp($k)) - 0.125}] [expr {$yp + 19.9}] [expr {max($xo, $xp($k)) + 0.125}] \
+        [expr {$yp + 22.1}]
+    r m1 {$xo - 0.125} [expr {$yp - 22.1}] {$xo + 0.125} 29.96
+}
+
+# --- N filter resistors: five 100 um segments of res_high_po_0p35, a dummy bar each side ----
+# bars b0 .. b4 from the top, heads x +-49.945 .. 52.05 from the centre
 set XR 54.8
 box values 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen l 100 guard 0
 set rdef [instance list celldef gen]
 select cell gen
 delete
-for {set b 0} {$b <= 8} {incr b} {
-    set ybar($b) [expr {-26.0 - 1.2 * $b}]
+for {set b 0} {$b <= 4} {incr b} {
+    set ybar($b) [expr {-35.0 - 1.2 * $b}]
     getcell $rdef 90 child 0 0 parent ${XR}um $ybar($b)um
 }
 set hl [expr {$XR - 51.0}]
@@ -453,23 +510,16 @@ proc link {x ya yb} {
     r m1 {$x - 1.05} {$ya + 0.125} {$x + 1.05} {$yb - 0.125}
 }
 # dummies tied to the ring on both sides
-foreach b {0 8} {
+foreach b {0 4} {
     r m1 0.3 {$ybar($b) - 0.125} $hl {$ybar($b) + 0.125}
     r m1 $hr {$ybar($b) - 0.125} 109.3 {$ybar($b) + 0.125}
 }
-# xrfp VBP to vbpf and xrfc VCP to vcpf, joined on the right
-head $hl $ybar(1) 4.5
-link $hr $ybar(1) $ybar(2)
-head $hl $ybar(2) 6.0
-head $hl $ybar(3) 3.0
-link $hr $ybar(3) $ybar(4)
-head $hl $ybar(4) 7.5
 # xrfcn VCN to vcnf, joined on the left, and xrfn VBB to vbbf
-head $hr $ybar(5) 49.8
-link $hl $ybar(5) $ybar(6)
-head $hr $ybar(6) 51.3
-head $hl $ybar(7) 52.8
-head $hr $ybar(7) 54.3
+head $hr $ybar(1) 49.8
+link $hl $ybar(1) $ybar(2)
+head $hr $ybar(2) 51.3
+head $hl $ybar(3) 52.8
+head $hr $ybar(3) 54.3
 
 # --- power-down clamp xmc, VBB to VSS, turned over under a tap strip -------------------------
 tap psd 51.3 -18.2 109.6 -17.6
@@ -484,16 +534,16 @@ v1 $G(x) -21.6
 # --- metal3 between the gate lines, the filters and the capacitors ---------------------------
 # VCP, VBP, vbpf and vcpf run down the left edge from the PMOS rows' gate lines to the
 # resistors; VCN, vcnf, VBB and vbbf run down beside the NMOS units.
-foreach {x ya yb} [list 3.0 $ybar(3) 139.97 4.5 $ybar(1) 192.95 6.0 $ybar(2) 191.97 \
-    7.5 $ybar(4) 138.97 49.8 $ybar(5) 81.5 51.3 $ybar(6) 82.9 52.8 $ybar(7) 120 \
-    54.3 $ybar(7) 27.3] {
+foreach {x ya yb} [list 3.0 $ystub(3.0) 139.97 4.5 $ystub(4.5) 192.95 6.0 $ystub(6.0) 191.97 \
+    7.5 $ystub(7.5) 138.97 49.8 $ybar(1) 81.5 51.3 $ybar(2) 82.9 52.8 $ybar(3) 120 \
+    54.3 $ybar(3) 27.3] {
     r m3 {$x - 0.3} {$ya - 0.185} {$x + 0.3} {$yb + 0.185}
 }
-foreach {x y} {6.0 81.2 7.5 81.9 49.8 60 49.8 81.5 51.3 28.2 54.3 27.3 52.8 -13.8 52.8 57.5 \
-    52.8 120} {
+foreach {x y} {6.0 81.2 7.5 81.9 49.8 60 49.8 81.5 54.3 27.3 52.8 -13.8 52.8 57.5 52.8 120} {
     v2 $x $y
 }
 foreach {x y} {51.3 82.9 54.3 -14.9} { v12 $x $y }
+v12 51.3 $ycn
 
 # --- ports and supply landings ------------------------------------------------------------
 pad VBP 4 0.7 150 4.5

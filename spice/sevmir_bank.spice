@@ -48,24 +48,32 @@ xps3c ISRC3X vcpf ps3 VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=
 * No DC current flows in the resistors, so the filters cost no ratio. A clamp on a filtered
 * node would leak through its resistor at 125 C, so power-down reaches them through the
 * resistors (time constants of 1.5 to 4 us).
-* Resistors in 100 um segments and capacitors in 50/14 um fingers, as drawn. Each segment
-* brings its own end resistance (0.3% more in all), and the fingers keep the gate area.
-xrfp1 VBP rfp VSS sky130_fd_pr__res_high_po_0p35 l=100
-xrfp2 rfp vbpf VSS sky130_fd_pr__res_high_po_0p35 l=100
+* The PMOS filters' 40 um segments stand in an n-well beside their capacitors, so their bodies
+* and lines couple to VDD, which their nodes follow. Each segment brings its own end
+* resistance, and the capacitor fingers keep the gate area.
+xrfp1 VBP rfp1 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfp2 rfp1 rfp2 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfp3 rfp2 rfp3 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfp4 rfp3 rfp4 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfp5 rfp4 vbpf VDD sky130_fd_pr__res_high_po_0p35 l=40
 * 10 pF beside the 8 pF of the ISRC3X gates
 xcfp VDD vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
-xrfc1 VCP rfc VSS sky130_fd_pr__res_high_po_0p35 l=100
-xrfc2 rfc vcpf VSS sky130_fd_pr__res_high_po_0p35 l=100
+xrfc1 VCP rfc1 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfc2 rfc1 rfc2 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfc3 rfc2 rfc3 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfc4 rfc3 rfc4 VDD sky130_fd_pr__res_high_po_0p35 l=40
+xrfc5 rfc4 vcpf VDD sky130_fd_pr__res_high_po_0p35 l=40
 xcfc VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* 9 pF more in the cascode row's 21 inner spare places, 50/1 um fingers with their gates on vcpf
-* Wiring couples less of VDD's ripple into vcpf the larger its capacitance. On vbpf the fingers'
-* gate leakage through the filter resistor moved ISRC3X by -0.34% at -40 C and 1.62 V.
+* 9 pF more in the cascode row's 21 inner spare places, 50/1 um fingers
+* On vbpf the same capacitance slowed ISRC3X, which was still 0.34% short 30 us after the
+* ramp at -40 C and 1.62 V, so it sits on the cascodes' gates.
 xcfb VDD vcpf VDD VDD sky130_fd_pr__pfet_01v8 w=1050 l=1 nf=21 ad=304.5 as=304.5 pd=2112.18 ps=2112.18
 xrfn VBB vbbf VSS sky130_fd_pr__res_high_po_0p35 l=100
 xcfn VSS vbbf VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=14 nf=2 ad=29 as=29 pd=201.16 ps=201.16
 xrfcn1 VCN rfcn VSS sky130_fd_pr__res_high_po_0p35 l=100
 xrfcn2 rfcn vcnf VSS sky130_fd_pr__res_high_po_0p35 l=100
-xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=14 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* twelve 8/7.3 um fingers in a row under the other capacitors
+xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=7.3 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 * power-down clamp
 xmc VBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
