@@ -271,3 +271,86 @@ M2 itself 0.240 V against 0.068 V. With high resistors (ss_cold) the cascode
 has 0.200 V against 0.044 V. These are the devices' own figures from a
 function bench run on the schematic after the start-up and filter changes,
 which left the core unchanged.
+
+Resistor implant missing from the top cell's GDS
+------------------------------------------------
+
+The first top cell failed both DRC decks (rpm.1a, minimum rpm width, at the
+core's resistor bars) and LVS (six res_generic_po in the layout against the
+schematic's res_high_po). The layout script wrote the four leaves and then the
+top cell in one Magic session, and the top cell's copy of every generated
+resistor came out without its rpm implant (GDS 86/20), which Magic had put
+into the same cells in the leaves' files. Written first, the top cell kept the
+implant and the leaves lost it, so Magic puts it only into the first file that
+holds a generated resistor. ``make layout`` now runs the script twice, once
+for the leaves and once for the top cell (``SEVMIR_WRITE``), and each file
+holds its resistors' implant. Every leaf and the macro pass DRC and LVS.
+
+Core node renamed in the extracted macro
+----------------------------------------
+
+With the whole macro extracted, signoff renames the core's ``vr`` in the
+saved vectors to ``v(xdut.xcore_vr)``, and the first ``macro`` run stopped in
+its post script at the missing ``v(xdut.xcore.vr)``. The function and edges
+post scripts now take whichever of the two names the raw file holds.
+
+Supply rejection lost in the drawn bank
+---------------------------------------
+
+With the bank drawn and extracted, ``psrr_1mhz`` and ``psrr_10mhz`` failed
+at ss_cold: 5.45 and 10.69 %/V on ISRC3X (4.88 %/V on ISNK1X at 1 MHz),
+against 3.13 and 7.44 %/V with the same bench and every other leaf extracted
+but the bank as its schematic. The drawn wiring couples nodes that do not
+follow the filtered gates into them, past their resistors. Taking single
+coupling capacitors out of the extracted netlist, one set at a time, gave
+their share: the PMOS filters' resistor bodies and their 220 um lines down
+the cell's left edge sat over the substrate and the sinks' filter capacitor
+(about 12 fF from vbpf and vcpf to VSS, 0.6 %/V), the same lines crossed over
+vbbf's capacitor (11 fF of VDD-like nets on vbbf, 1.7 %/V on ISNK1X), and
+ISRC3X's output line ran the row's full width over VDD dummies (25 fF to VDD,
+1.9 %/V at 10 MHz). Each attempt below was run with the psrr bench at
+ss_cold on the extracted leaves (``signoff sim``), ISRC3X's figure first.
+
+1. The cascode gate filter's capacitor moved under the PMOS lines and vbbf's
+   away from them, the three ISRC3X cascodes moved to the end of their row
+   next to the output's pad, so its line is 16 um long. ISNK1X came to 3.69 %/V at
+   1 MHz, ISRC3X stayed at 5.45 %/V, and 10 MHz came to 9.43 %/V.
+2. The cascode row's 21 inner dummy places became 50/1 um MOS capacitors on
+   vbpf (9 pF), and the top cell's VDD plate was cut back from the cascode
+   rows to the mirror rows, off ISRC3X's line. The rejection came to 4.43
+   and 9.08 %/V, but vbpf's larger
+   time constant left ISRC3X 0.34% short 30 us after the ramp at tt, -40 C
+   and 1.62 V (bank bench, -0.90% against -0.56%).
+3. The same capacitors on vcpf instead gave 4.84 and 8.74 %/V, and ISRC3X's
+   settling came back.
+4. The PMOS filters' resistors became ten upright 40 um segments in an n-well
+   at the left edge beside their capacitors, so that their bodies and the
+   lines to the PMOS rows lie over n-well tied to VDD, and the cascode gate
+   filter's capacitor became twelve 8/7.3 um fingers in a row under the
+   other capacitors. The rejection came to 3.75 and 8.44 %/V (ISNK1X 3.39 %/V
+   at 1 MHz), and the bank grew from 25,497 to 26,003 um2.
+
+VDD drop between mirror sources
+-------------------------------
+
+Capacitance-only extraction shows no drop on VDD, so it is worked out here
+from the drawn straps. Every PMOS mirror row has its sources on a 1 um
+metal2 bus, with a metal3 rail over it joined by a continuous row of via2.
+The top cell covers every rail with rows of via3 and via4 from a metal5
+plate, 225 x 54.4 um over the mirror rows (x = -45 to 180 um, y = 140 to
+194.4 um), and the start-up's sense copy reaches the plate by a 3.2 um
+metal5 leg 151.5 um long. The sheet resistances are those of the kit's
+Magic tech file (metal5 0.029, metal3 0.047, metal2 0.125 Ohm per square;
+via2 and via3 3.41 Ohm, via4 0.38 Ohm a cut).
+
+At full load the largest core current, 67.3 uA at ss_hot, gives 8.4 uA in
+every 50 um mirror finger and 488 uA in all: 135 uA in M3 and M4, 67 uA in
+the bias generator's copies, 269 uA in the bank's reference and ISRC3X units,
+and 17 uA in the sense copy. The plate is 0.12 Ohm from end to end. Spreading
+each row's current over its fingers, the plate drops at most 13 uV between
+mirror sources with VDD fed at the pin (x = 35 um on the top edge), and 30 uV
+fed at either end of the top edge. The via rows carry 2 to 3 uA per um of
+rail at about 2.7 Ohm um, 5 to 7 uV, and the sense copy's leg adds 23 uV.
+The worst pair is the sense copy against the bank's far end with VDD fed at
+the bank's end, 48 uV, against 0.1 mV. Each finger's own via1 carries the same
+8.4 uA in every unit, so it shifts all of them alike.
