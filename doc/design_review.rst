@@ -8,14 +8,13 @@ about it and the test or run that now covers it. A second reading of the plan
 added the power-down case at the end. Nothing in the table eased a limit of
 the specification.
 
-"Covered by" names a test of ``tests/``, a row of ``signoff/sevmir.limits.toml``
-run by ``signoff run signoff/sevmir.toml``, or a planted fault of
-``signoff/sevmir.toml`` or ``signoff/sevmir_core.toml``, or a project row of
-``signoff/sevmir.toml``. Everything listed
-as covered runs in CI, with the start-up and the core drawn and extracted
-(capacitance only) and the bias generator and bank on the schematic. Where
-the cover needs a part that does not exist yet, the part is on
-``signoff/pending``.
+"Covered by" names a test of ``tests/``, a row of a locked limits file run
+by ``signoff run`` of its configuration, a planted fault of a configuration
+in ``signoff/``, or a project row of ``signoff/sevmir.toml``. Everything
+listed as covered runs in CI, with all four leaves drawn and extracted
+(capacitance only) in ``signoff/sevmir.toml`` and the whole macro extracted
+in ``signoff/sevmir_macro.toml``. Where the cover is a calculation and not a
+run, the row says so.
 
 Rows 1 to 13 come from the first review of the plan, before any design work.
 Rows 14 to 21 come from a second review, held once the whole macro met every
@@ -27,7 +26,9 @@ both temperature ends and 1.5, 1.62 and 1.98 V, and found one crossing each
 time, at the operating point, so the VCM branch adds no second stable state.
 Rows 26 to 33 come from a third review of the landed macro with the drawn
 core. Its two serious findings, the start-up peak and the supply rejection,
-have rows of the project's own in ``signoff/sevmir.toml``.
+have rows of the project's own in ``signoff/sevmir.toml``. Rows 34 to 41
+come from drawing the bias generator, the bank and the top cell, and from the
+plan's review of that work.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +190,9 @@ have rows of the project's own in ``signoff/sevmir.toml``.
        the model's 2x ratio went from -0.001% to -25.0% at tt while
        ``model_agreement`` still read 0.116% (fault runs of
        ``signoff run signoff/sevmir.toml``).
-     - planted faults ``bank_2x_three_units`` (aimed at ``function_ratio``)
-       and ``bank_2x_three_units_model`` (aimed at ``model_ratio_2x``), one
-       patch.
+     - planted faults ``bank_cascode_on_half`` (aimed at ``function_ratio``)
+       and ``bank_cascode_on_half_model`` (aimed at ``model_ratio_2x``), one
+       patch of the layout script (row 35).
    * - 17
      - The start-up's sense pair cannot sit in the core's n-well: two leaf
        cells share no shapes, so its body would be an untapped net.
@@ -358,3 +359,84 @@ have rows of the project's own in ``signoff/sevmir.toml``.
        every Python step of the Makefile, ``.ci/run`` and the sign-off
        configuration runs its python.
      - ``.ci/run`` on a clean clone, once with /usr/bin first in PATH.
+   * - 34
+     - The bank's NMOS units in one row could leave an output's centroid off
+       the reference's, so a gradient along the row would move its ratio.
+     - serious
+     - The row reads D B A R B H B R A B D (dummy, ISNK2X, ISNK1X, reference,
+       ISNKH), each unit under its own cascode, and the layout script prints
+       every output's centroid from its own placement: all at the
+       reference's, offset (0, 0).
+     - ``bank_drawn``, ``macro_drawn``; the mismatch rows, with the bank
+       extracted.
+   * - 35
+     - Once the bank is drawn, a patch to its schematic reaches no simulation,
+       so the bank faults stop acting (review of the drawn-macro plan).
+     - serious
+     - The fault is a one-word patch of the layout script's list of cascode
+       drains: one ISNK2X unit's cascode drain on the ISNKH line (ISNK2X
+       -25%, ISNKH +100%), planted three times with ``make layout model``.
+     - planted faults ``bank_cascode_on_half`` of ``signoff/sevmir.toml``
+       (``function_ratio``, ``model_ratio_2x``) and of
+       ``signoff/sevmir_blocks.toml`` (``lvs:sevmir_bank``).
+   * - 36
+     - The three ISRC3X cascodes sit at the right end of their row, next to
+       the output's pad, and not over their units' fingers, so their
+       centroid is about 40 um off the mirror's.
+     - minor
+     - The mirror row keeps ABCD DCBA four times, xpr with the three ISRC3X
+       units, and xprc's fingers sit over xpr's. A cascode's mismatch reaches
+       ISRC3X only through its unit's output conductance. Beside the pad the
+       output's line is 16 um long instead of 100 um, and with the first
+       repair of row 41 the rejection at 10 MHz went from 10.69 to 9.43 %/V
+       at ss_cold (design notes).
+     - ``ratio_3x``, the ISRC3X mismatch row and ``psrr_10mhz``, with the
+       bank extracted.
+   * - 37
+     - The cascode row's 21 spare places are MOS capacitors on vcpf and not
+       dummies tied to VDD.
+     - minor
+     - Every matched finger still has the same poly and diffusion beside it,
+       and only the gate's potential differs. The 9 pF on vcpf lowered the
+       rejection at 10 MHz, and on vbpf they had slowed ISRC3X's settling
+       (design notes).
+     - ``function_ratio`` and ``psrr_10mhz``, with the bank extracted.
+   * - 38
+     - The bias generator's three copies on VBP stand side by side, with
+       their centroids 6 um apart, and are not interleaved.
+     - minor
+     - The copies make VCN, VCP and VCM. Their mismatch moves a cascode gate
+       by a few millivolts and no output's ratio, as long as the outputs keep
+       their compliance.
+     - ``biasgen_drawn`` (the edges bench at 0.45 V and VDD - 0.45 V) and the
+       mismatch rows, with the bias generator extracted.
+   * - 39
+     - The top cell held ideal wire-load capacitors, so its LVS could not
+       pass, and the drawn straps' loads were unknown (review of the
+       drawn-macro plan).
+     - serious
+     - The top cell wires the leaves only. ``benches/wires.spice`` holds each
+       strap's capacitance (macro extraction less the leaves', to VDD and to
+       VSS apart), and only the benches of ``signoff/sevmir.toml`` use it.
+     - LVS of ``sevmir`` in ``signoff/sevmir_macro.toml``; every row of
+       ``signoff/sevmir.toml``; ``macro_drawn``.
+   * - 40
+     - A drop on VDD between mirror sources is a ratio error (1 mV is about
+       1% at the cold corners), and capacitance-only extraction cannot show
+       it.
+     - serious
+     - Every mirror row has a metal3 rail over its source bus, joined by
+       via rows to one metal5 plate over all the mirror rows. Worked out
+       from the sheet resistances, the worst drop between two mirror
+       sources at the largest current is 48 uV (design notes).
+     - a calculation in the design notes, not a run.
+   * - 41
+     - The bank's first drawing lost the supply rejection rows at ss_cold
+       (5.45 %/V at 1 MHz, 10.69 %/V at 10 MHz), through wiring coupled
+       into the filtered gates.
+     - serious
+     - The PMOS filters' resistors stand in an n-well beside their
+       capacitors, the cascode gate filter's capacitor moved off the PMOS
+       lines, and ISRC3X's line is short (four attempts in the design
+       notes).
+     - ``psrr_1mhz`` and ``psrr_10mhz``, with the bank extracted.

@@ -200,16 +200,25 @@ def plot_rejection(run):
 def limits():
     rows = {}
     for path in ("signoff/sevmir.limits.toml", "signoff/sevmir.toml",
-                 "signoff/sevmir_core.limits.toml"):
+                 "signoff/sevmir_core.limits.toml", "signoff/sevmir_blocks.limits.toml",
+                 "signoff/sevmir_macro.limits.toml"):
         for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             rows[row["name"]] = row
     return rows
 
 
+VIEWS = {
+    "core_drawn": "extracted start-up and core, schematic bias generator and bank",
+    "bank_drawn": "extracted bias generator and bank, schematic start-up and core",
+    "biasgen_drawn": "extracted bias generator and bank, schematic start-up and core",
+    "macro_drawn": "the whole macro extracted",
+}
+
+
 def view(name):
     if name.startswith("model"):
-        return "model, fitted to the extracted core at each corner"
-    return "extracted start-up and core, schematic bias generator and bank"
+        return "model, fitted to the four extracted leaves at each corner"
+    return VIEWS.get(name, "the four leaves extracted, schematic top cell")
 
 
 def number(value):
@@ -230,8 +239,8 @@ def table(runs):
         + " and ".join(f"{run.relative_to(ROOT)}/spec/values.csv" for run in runs)
         + ". Do not edit.",
         "",
-        f"From ``signoff run signoff/sevmir.toml`` and ``signoff run signoff/sevmir_core.toml``"
-        f" of {stamp:%Y-%m-%d}. Least and greatest are over the five corners (and over the"
+        "From ``signoff run`` of " + ", ".join(f"``signoff/{run.name}.toml``" for run in runs)
+        + f" of {stamp:%Y-%m-%d}. Least and greatest are over the five corners (and over the"
         " seeds for the mismatch rows, whose values are the mean less and plus 3 sigma at"
         " each process), typical is the tt corner.",
         "",
@@ -277,14 +286,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/sevmir",
                         help="folder of a signoff run of signoff/sevmir.toml")
-    parser.add_argument("--core-run", default="build/signoff/sevmir_core",
-                        help="folder of a signoff run of signoff/sevmir_core.toml")
+    for name in ("core", "blocks", "macro"):
+        parser.add_argument(f"--{name}-run", default=f"build/signoff/sevmir_{name}",
+                            help=f"folder of a signoff run of signoff/sevmir_{name}.toml")
     args = parser.parse_args()
-    run, core_run = ROOT / args.run, ROOT / args.core_run
-    for needed in (run / "spec" / "values.csv", core_run / "spec" / "values.csv", OSDI):
+    run = ROOT / args.run
+    runs = [run] + [ROOT / getattr(args, f"{name}_run") for name in ("core", "blocks", "macro")]
+    for needed in [r / "spec" / "values.csv" for r in runs] + [OSDI]:
         if not needed.is_file():
             sys.exit(f"plots: {needed} is missing; run make model and make signoff first")
-    table([run, core_run])
+    table(runs)
     plot_temperature(run)
     plot_supply(run)
     plot_ratio(run)

@@ -55,20 +55,27 @@ proc pin {name layer x y {index {}}} {
 
 # --- devices -------------------------------------------------------------------------------
 
+# the kit's generated cell of a device with these parameters, made once
+proc gen {device args} {
+    global gens
+    if {![info exists gens($device/$args)]} {
+        box values 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__$device gen {*}$args
+        set gens($device/$args) [instance list celldef gen]
+        select cell gen
+        delete
+    }
+    return $gens($device/$args)
+}
+
 # One generated cell for each size, placed with its origin at x y, turned by 180 degrees when
 # flip is 1. G holds the placed device's terminals: left strip xl and right strip xr (0.23 wide), the
 # diffusion's bot and top, and the gate contact's metal, g1 to g2 in y and x +- gw. The
 # offsets are those of the generator's single finger with its gate contact on top.
 proc fet {kind w l x y {flip 0}} {
-    global G devs
-    if {![info exists devs($kind/$w/$l)]} {
-        box values 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 gen w $w l $l nf 1 guard 0 topc 1 botc 0
-        set devs($kind/$w/$l) [instance list celldef gen]
-        select cell gen
-        delete
-    }
-    getcell $devs($kind/$w/$l) {*}[expr {$flip ? 180 : {}}] child 0 0 parent ${x}um ${y}um
+    global G
+    set cell [gen ${kind}_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0]
+    getcell $cell {*}[expr {$flip ? 180 : {}}] child 0 0 parent ${x}um ${y}um
     set p [expr {$kind eq "pfet"}]
     set s [expr {$flip ? -1 : 1}]
     set yc [expr {$y - $s * ($p ? 0.18 : 0.155)}]
@@ -209,17 +216,9 @@ pin vd2 m2 [expr {$X0 - 20}] 59
 # --- resistor: four segments in series by metal, a dummy bar each side -------------------
 # bars b0 .. b5; heads are metal1, y +-6.125 .. 8.17 from a bar's centre, x +-2.845
 set yr 10.33
-set rdef {}
 for {set b 0} {$b <= 5} {incr b} {
     set xb($b) [expr {$X0 + ($b - 2.5) * 6.5}]
-    if {$rdef eq ""} {
-        box values 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 gen l 12.3 guard 0
-        set rdef [instance list celldef gen]
-        select cell gen
-        delete
-    }
-    getcell $rdef child 0 0 parent $xb($b)um ${yr}um
+    getcell [gen res_high_po_5p73 l 12.3 guard 0] child 0 0 parent $xb($b)um ${yr}um
 }
 set rtop [list [expr {$yr + 6.125}] [expr {$yr + 8.17}]]
 set rbot [list [expr {$yr - 8.17}] [expr {$yr - 6.125}]]

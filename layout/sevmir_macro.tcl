@@ -107,17 +107,9 @@ set mrx $G(xl)
 # --- VCM resistor: four 1p41 segments of 12 um in series by metal, a dummy bar each side --
 # bars b0 .. b5; heads are metal1, y +-5.945 .. 8.05 from a bar's centre, x +-0.655
 set yr 60.2
-set rdef1 {}
 for {set b 0} {$b <= 5} {incr b} {
     set xb($b) [expr {25.0 + $b * 2.7}]
-    if {$rdef1 eq ""} {
-        box values 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 gen l 12 guard 0
-        set rdef1 [instance list celldef gen]
-        select cell gen
-        delete
-    }
-    getcell $rdef1 child 0 0 parent $xb($b)um ${yr}um
+    getcell [gen res_high_po_1p41 l 12 guard 0] child 0 0 parent $xb($b)um ${yr}um
 }
 set rtop [list [expr {$yr + 5.945}] [expr {$yr + 8.05}]]
 set rbot [list [expr {$yr - 8.05}] [expr {$yr - 5.945}]]
@@ -444,16 +436,11 @@ foreach x {0.3 109.3} { v1 $x -29.2 }
 # xrfp (VBP to vbpf) and xrfc (VCP to vcpf) stand upright at the cell's left edge, a dummy bar
 # each side, in an n-well below the capacitor well, so that their bodies and the filtered
 # lines to the PMOS rows couple to VDD and not to the substrate.
-box values 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen l 40 guard 0
-set rdefp [instance list celldef gen]
-select cell gen
-delete
 r nwell 0.8 -21.5 16.0 29.0
 set yp 2.0
 for {set k 0} {$k <= 11} {incr k} {
     set xp($k) [expr {1.5 + 1.2 * $k}]
-    getcell $rdefp child 0 0 parent $xp($k)um ${yp}um
+    getcell [gen res_high_po_0p35 l 40 guard 0] child 0 0 parent $xp($k)um ${yp}um
 }
 # a link of two bars' heads, top (1) or bottom (-1)
 proc plink {xa xb side} {
@@ -487,14 +474,9 @@ foreach {k dx} {0 -0.3 11 0.5} {
 # --- N filter resistors: five 100 um segments of res_high_po_0p35, a dummy bar each side ----
 # bars b0 .. b4 from the top, heads x +-49.945 .. 52.05 from the centre
 set XR 54.8
-box values 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen l 100 guard 0
-set rdef [instance list celldef gen]
-select cell gen
-delete
 for {set b 0} {$b <= 4} {incr b} {
     set ybar($b) [expr {-35.0 - 1.2 * $b}]
-    getcell $rdef 90 child 0 0 parent ${XR}um $ybar($b)um
+    getcell [gen res_high_po_0p35 l 100 guard 0] 90 child 0 0 parent ${XR}um $ybar($b)um
 }
 set hl [expr {$XR - 51.0}]
 set hr [expr {$XR + 51.0}]
