@@ -67,26 +67,24 @@ Ports
      - gate loads only
 
 The subcircuit is ``sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP``.
-The start-up and core are drawn (``sevmir_startup``, 73.1 x 82.1 um, and
-``sevmir_core``, 67.0 x 194.5 um, 19,000 um2 together by signoff's areas).
-The bias generator and bank are schematics so far. VCP biases a client
-cascode of the core's density, 400/1 um for 40 uA, and VCN one of the sinks'
-density, 30/0.5 um for 20 uA.
+The macro is drawn, 225.0 x 241.2 um, and its pins are given under Layout
+below. VCP biases a client cascode of the core's density, 400/1 um for
+40 uA, and VCN one of the sinks' density, 30/0.5 um for 20 uA.
 
 Electrical characteristics
 --------------------------
 
-Unless a figure in this datasheet names another run, it comes from
-``signoff run signoff/sevmir.toml`` of 2026-12-25, on transistors with the
-start-up and core extracted from their layout (capacitance only) and the bias
-generator and bank as schematics, and the bench that printed it is named
-beside it. Figures of the model say so.
+Unless a figure in this datasheet names another run, it comes from the
+``signoff run`` of each configuration in CI on 2026-12-25 (commit f32047c),
+on transistors with all four leaves extracted from their layout (capacitance
+only) and the top cell's straps as the loads of ``benches/wires.spice``, and
+the bench that printed it is named beside it. Figures of the model say so.
 
-Every row of the specification is listed below with its limit. The rows on
-transistors were simulated with the start-up and core extracted from their
-layout (capacitance only) and the bias generator and bank as schematics. The
-model rows compare the Verilog-A model with those same transistors. The five
-corners are
+Every row of the specification is listed below with its limit, with the rows
+of the drawn cells, whose benches run on the extracted leaves
+(``signoff/sevmir_core.toml``, ``signoff/sevmir_blocks.toml``) and on the
+whole macro extracted (``signoff/sevmir_macro.toml``). The model rows compare
+the Verilog-A model with the transistors. The five corners are
 
 .. list-table::
    :header-rows: 1
@@ -129,10 +127,11 @@ on the tt, ss and ff processes of tt, ss_cold and ff_cold.
 .. include:: characteristics.rst
 
 Every short bench (function, powerup, pdrelease, ratio, rout, line and
-psrr) was also run on the schematic at all 33 crossings of the
-specification's ranges (``make crossings``). Every crossing met every row but the
-stretch rows of the supply rejection, as signoff judged them. That table is in
-``doc/crossings.rst``.
+psrr) was run earlier on the schematic at all 33 crossings of the
+specification's ranges (``make crossings``), before the bias generator and
+bank were drawn. Every crossing met every row but the stretch rows of the
+supply rejection, as signoff judged them. That table is in
+``doc/crossings.rst``, and it was not run again on this revision.
 
 Typical curves
 --------------
@@ -141,7 +140,7 @@ Typical curves
 
    ISNK1X at 0.9 V over temperature at 1.8 V. Lines are the compiled model with
    each corner's fitted parameters, points are the model bench's transistor
-   runs (extracted core) at the same corner.
+   runs (four extracted leaves) at the same corner.
 
 The model is what it is for here, since a fine temperature sweep of every
 corner on transistors would be too long for CI. The output rises by about
@@ -154,13 +153,13 @@ behaviour explained below.
    ISNK1X over supply at 27 C, as a change from its value at 1.8 V. Model
    (lines) and transistors (points), as above.
 
-The fitted supply coefficient (kvdd of the model) is about 0.19%/V, so the
+The fitted supply coefficient (kvdd of the model) is about 0.2%/V, so the
 whole supply range moves the outputs by about 0.1%.
 
 .. figure:: ratio_compliance.png
 
    Ratio error of each output against the core current over its output
-   voltage, transistors with the extracted core, from the model bench's sweep at
+   voltage, transistors with the four extracted leaves, from the model bench's sweep at
    tt and ss_cold. The grey band is the specification's +-3%, and the line marks
    the 0.45 V compliance edge.
 
@@ -171,22 +170,23 @@ that the cascode, and then the mirror device, leave saturation.
 .. figure:: powerup.png
 
    The four outputs on their client loads and the core current after a
-   10 us VDD ramp at tt (powerup bench, extracted start-up and core).
+   10 us VDD ramp at tt (powerup bench, four extracted leaves).
 
-At tt the core is within 90% of its final current 1.8 us after VDD passes
+At tt the core is within 90% of its final current 1.9 us after VDD passes
 1.62 V and never overshoots. The outputs follow through the bank's gate
-filters and are within 90% about 8 us later.
+filters and are within 90% about 8.4 us later.
 
 .. figure:: rejection.png
 
    Change of ISNK1X and ISRC3X per volt of VDD at tt and ss_cold, the
-   clients' own supply held (psrr bench, extracted start-up and core). The
+   clients' own supply held (psrr bench, four extracted leaves). The
    triangles are the project's rows at 1 and 10 MHz.
 
 Below about 10 kHz the outputs follow the core, which moves 0.2 to 0.8 %/V.
 From there to about 3 MHz they carry the core's own current ripple, passed by
 the filters. Above that the sinks keep falling with their filters, while
-ISRC3X rises again with the capacitance of its cascodes' drains to VDD.
+ISRC3X rises again with the capacitance of its cascodes' drains and of the
+bank's wiring to VDD.
 
 .. figure:: sevmir_core_layout.png
 
@@ -247,15 +247,17 @@ from 1.62 to 1.98 V (line bench).
 The bank's output gates are not wired straight to the core. Each of its four
 gate nets (VBP for ISRC3X, VCP for ISRC3X's cascodes, VBB for the sinks and
 VCN for their cascodes) reaches its devices through 100 or 200 kOhm of
-res_high_po into a MOS capacitor on the devices' own source rail, 5 or 10 pF,
+res_high_po into a MOS capacitor on the devices' own source rail, 5 to 14 pF,
 with time constants of 1.5 to 4 us. No current flows in the resistors, so
 the ratios do not move, but VDD ripple above some tens of kilohertz no longer
 reaches the outputs, and neither does any fast edge of the core at start-up.
 ISRC3X's cascodes are 50/0.5 um, an eighth of the core's, because a 400/1 um
 cascode couples its output to VDD through about 0.5 pF. They take 37 mV more
 VSG, which the mirror units' 0.19 V of VSD at ss_cold absorbs, and leave
-ISRC3X 0.4 to 0.7% low. The filters hold 4,200 um2 of MOS gate and 700 um of
-0.35 um poly resistor.
+ISRC3X 0.4 to 0.9% low. The filters hold 5,250 um2 of MOS gate and 700 um of
+0.35 um poly resistor. In the layout the PMOS filters stand in an n-well, so
+that what their resistors and lines couple to is VDD, which their nodes
+follow, and VCP's capacitor takes the cascode row's spare places.
 
 Temperature enters through R and through the mobility. The resistor replica
 in the model bench reads 2,997, 3,078 and 3,253 Ohm per string at -40, 27
@@ -276,11 +278,100 @@ times that current, times a smooth compliance knee, plus its output
 conductance. VCN and VCP are fitted voltages, and PD takes every output to
 leakage through a smooth step. The model bench fits all of it at each corner
 to nine transistor runs (three temperatures by three supplies) and compares
-ISNK1X at points that the fit did not use. Its worst error was 0.083 to 0.128%
-over the five corners (model bench, extracted start-up and core). At tt the
-fit gave i0 = 39.77 uA, tc1 = 2,860 ppm/C, tc2 = -1.37 ppm/C2,
-kvdd = 0.19%/V and an ISNK1X output resistance of 9.6 MOhm. At ss_cold it gave
-32.71 uA, 2,746 ppm/C, -1.39 ppm/C2, 0.21%/V and 10.3 MOhm.
+ISNK1X at points that the fit did not use. Its worst error was 0.072 to 0.138%
+over the five corners (model bench, four extracted leaves). At tt the
+fit gave i0 = 39.77 uA, tc1 = 2,860 ppm/C, tc2 = -1.38 ppm/C2,
+kvdd = 0.20%/V and an ISNK1X output resistance of 9.6 MOhm. At ss_cold it gave
+32.71 uA, 2,746 ppm/C, -1.39 ppm/C2, 0.21%/V and 10.4 MOhm.
+
+Layout
+------
+
+.. figure:: sevmir_layout.png
+
+   The whole macro (``layout/plot_layout.py`` from ``build/layout/sevmir.gds``).
+   From the left, the bias generator, the core and the bank stand with their
+   PMOS rows at one height. The start-up lies under the bias generator and
+   the core, and the bank's filters fill its lower left.
+
+The macro is 225.0 x 241.2 um, 54,270 um2 (signoff's area of ``sevmir``). It
+is drawn by ``layout/sevmir_layout.tcl`` (start-up and core) and
+``layout/sevmir_macro.tcl`` (bias generator, bank and top cell), from the
+kit's device generators, with ``make layout``. The table gives each pin from
+the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where (um from the lower left corner)
+   * - VDD
+     - metal5
+     - plate along the top edge, x 0 to 225, y 186.8 to 241.2
+   * - VSS
+     - metal5
+     - strap on the bottom edge, x 22.7 to 64.3, y 0 to 1.6
+   * - PD
+     - metal4
+     - right edge, y 18.8, 1 um wide
+   * - VCN
+     - metal4
+     - right edge, y 106.8, 1 um wide
+   * - ISNK1X
+     - metal3
+     - right edge, y 109.3, 1.4 um pad
+   * - ISNK2X
+     - metal3
+     - right edge, y 114.3, 1.4 um pad
+   * - ISNKH
+     - metal3
+     - right edge, y 119.3, 1.4 um pad
+   * - VCP
+     - metal4
+     - right edge, y 172.3, 1.4 um wide
+   * - ISRC3X
+     - metal3
+     - right edge, y 176.8, 1.4 um pad
+
+The metal4 pins stop 0.2 um short of the right edge. The leaves use metal1 to
+metal3 only, and the top cell draws its signal straps on metal4 (VBN and two
+legs of PD cross on metal5) and VDD and VSS on metal5, so a client can route
+on metal4 and metal5 only where the top cell leaves them free.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (signoff)
+     - Arrangement
+   * - ``sevmir_startup``
+     - 6,026 um2
+     - sense pair in its own n-well, the eight-device pull-down, the kick
+       column, the NOR and the PDB inverter
+   * - ``sevmir_core``
+     - 13,033 um2
+     - M1 at the centre of the eight M2 units, their cascodes above, the
+       resistor's four segments between dummy bars, M3 and M4 interdigitated
+       ABBA with their cascodes
+   * - ``sevmir_biasgen``
+     - 6,518 um2
+     - the four branches side by side, their PMOS copies in the core's two
+       rows, the VCM branch's four segments between dummy bars
+   * - ``sevmir_bank``
+     - 26,003 um2
+     - the nine 60/2 um units in one row (D B A R B H B R A B D) under their
+       cascodes, the reference and the ISRC3X units interleaved ABCD DCBA,
+       the gate filters
+   * - ``sevmir``
+     - 54,270 um2
+     - the four leaves and the straps between them
+
+Every PMOS mirror source sits on a metal2 bus under a metal3 rail, and every
+rail reaches one metal5 VDD plate over the mirror rows through rows of vias.
+Worked out from the sheet resistances, the largest drop between two mirror
+sources is 48 uV at the largest current (design notes), against the 0.1 mV
+that the matching allows. VDD is best fed along the top edge.
 
 Application notes
 -----------------
@@ -300,21 +391,22 @@ that condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``,
 extracted start-up and core). The
 outputs turn off through the bank's gate filters within a few microseconds
 of PD rising. After PD is released the core is back within 90% of its final
-current within 6.5 us and every output within 15.4 us at every
+current within 6.6 us and every output within 15.9 us at every
 corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``).
 
 Neither the core nor any output overshoots at power-up or at a PD release.
 The largest output's peak over its final current is 1.00 at every corner
 after a 10 us ramp and after a release (``peak_ratio`` of the powerup and
 pdrelease benches). After a 10 us ramp the core is within 90% of its final
-current 5.2 us after VDD crosses 1.62 V and every output within
-14.1 us, both at ss_cold. A slow ramp (1 ms) gives no delay at all, because the core is
+current 5.4 us after VDD crosses 1.62 V and every output within
+14.6 us, both at ss_cold. A slow ramp (1 ms) gives no delay at all, because the core is
 already running when VDD crosses 1.62 V. A client should not count on its
 tail current before then.
 
 Each output moves by less than 1 %/V of VDD at DC, 5 %/V at 1 MHz and 10 %/V
-at 10 MHz at every corner (psrr bench, worst at ss_cold on ISRC3X: 0.60, 3.13 and 7.14 %/V). So 50 mV of 10 MHz ripple
-on VDD moves a tail current by at most 0.36%. ISRC3X is the weaker
+at 10 MHz at every corner (psrr bench, worst at ss_cold on ISRC3X: 0.60, 3.75 and
+8.44 %/V). So 50 mV of 10 MHz ripple on VDD moves a tail current by at most
+0.42%. ISRC3X is the weaker
 output above 3 MHz, and a client that needs more should decouple its own
 supply.
 
@@ -322,7 +414,5 @@ The macro can be simulated with ngspice's default trapezoidal rule. At tt its
 outputs then agree with Gear integration within 0.001% (design notes,
 "Trapezoidal integration"). Our benches use Gear.
 
-The items that the project has not finished are printed by CI from
-``signoff/pending``. The bias generator and the bank are not drawn yet, so
-their figures come from the schematic with estimated wire loads, and their
-filters' area is the gate and resistor area above, not a drawn one.
+What the project has not met is printed by CI from ``signoff/pending``: the
+stretch rows of the supply rejection at 1 and 10 MHz.
