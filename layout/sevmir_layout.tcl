@@ -359,11 +359,11 @@ proc rise {x y net} {
     lappend on($net) $x
 }
 
-# A small device turned over under the channel, diffusion top at 15.5: its strips rise to
-# their tracks, and its gate contact runs out to the left and rises beside it.
-proc small {kind w l x d g s} {
+# A small device turned over under a channel of tracks, diffusion top at ytop: its strips rise
+# to their tracks, and its gate contact runs out to the left and rises beside it.
+proc small {kind w l x d g s {ytop 15.5}} {
     global G
-    fet $kind $w $l $x [expr {15.5 - $w / 2.0 - ($kind eq "pfet" ? 0.18 : 0.155)}] 1
+    fet $kind $w $l $x [expr {$ytop - $w / 2.0 - ($kind eq "pfet" ? 0.18 : 0.155)}] 1
     rise $G(xl) $G(top) $s
     rise $G(xr) $G(top) $d
     set xg [expr {$x - $l / 2.0 - 0.625}]

@@ -137,22 +137,12 @@ array unset trk
 array unset on
 array set trk {VSS 45.2 vlo 46.0 PDB 46.8 VCN 47.6 VCM 48.4 PD 49.2 VCP 50.0 VDD 50.8}
 
-# the start-up's small device, hung from this channel
-proc lowfet {kind w l x d g s} {
-    global G ylow
-    fet $kind $w $l $x [expr {$ylow - $w / 2.0 - ($kind eq "pfet" ? 0.18 : 0.155)}] 1
-    rise $G(xl) $G(top) $s
-    rise $G(xr) $G(top) $d
-    set xg [expr {$x - $l / 2.0 - 0.625}]
-    r m1 {$xg - 0.115} $G(g1) {$x + $G(gw)} $G(g2)
-    rise $xg $G(g1) $g
-}
-lowfet nfet 1 0.15 10.9 vlo PD VSS
-lowfet nfet 1 0.15 13.4 VCN PD VSS
-lowfet nfet 1 0.15 15.9 VCM PD VSS
+small nfet 1 0.15 10.9 vlo PD VSS $ylow
+small nfet 1 0.15 13.4 VCN PD VSS $ylow
+small nfet 1 0.15 15.9 VCM PD VSS $ylow
 
 r nwell 16.7 40.9 40.2 45.0
-lowfet pfet 2 0.15 17.6 VCP PDB VDD
+small pfet 2 0.15 17.6 VCP PDB VDD $ylow
 set xs 29.4
 fet pfet 0.5 20 $xs 42.51
 r m1 {$xs - 10.9} $G(bot) {$xs - 10.03} $G(top)
