@@ -414,5 +414,6 @@ The macro can be simulated with ngspice's default trapezoidal rule. At tt its
 outputs then agree with Gear integration within 0.001% (design notes,
 "Trapezoidal integration"). Our benches use Gear.
 
-What the project has not met is printed by CI from ``signoff/pending``: the
-stretch rows of the supply rejection at 1 and 10 MHz.
+What the project has not met or not built is printed by CI from
+``signoff/pending``: the stretch rows of the supply rejection at 1 and 10 MHz,
+and the trimmed variant.

@@ -112,7 +112,7 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows. All four configurations end in `SIGNOFF PASS`, and every planted fault was caught in that run. The CI run took 32 min 36 s on 8 cores, over the plan's budget of 30 min, most of it in the 1,200 mismatch decks with the bank extracted. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the trimmed variant that the specification names as later work. All four configurations end in `SIGNOFF PASS`, and every planted fault was caught in that run. The CI run took 32 min 36 s on 8 cores, over the plan's budget of 30 min, most of it in the 1,200 mismatch decks with the bank extracted. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
 ## Use
 
