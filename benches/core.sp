@@ -28,7 +28,8 @@ ib 0 rep 100u
 xrep rep sevmir_rreplica
 
 .options method=gear
-.tran 20n 40u
+* The core has settled long before 40 us, so steps of up to 0.2 us serve.
+.tran 0.2u 40u 0 0.2u
 
 .control
 set num_threads=1

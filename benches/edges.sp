@@ -37,7 +37,9 @@ ib 0 rep 100u
 xrep rep sevmir_rreplica
 
 .options method=gear
-.tran 20n 40u
+* The outputs are read at 60 us, once ISRC3X has settled through its gate filters. Steps are
+* capped at 0.2 us, and the truncation-error control shortens them where the start-up fires.
+.tran 0.2u 60u 0 0.2u
 
 .control
 set num_threads=1

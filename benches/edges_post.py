@@ -4,8 +4,11 @@ import os
 import sys
 from pathlib import Path
 
+# One BLAS thread: numpy's start-up on every core costs more than this whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sevmir_meas import compliance, figures, rawfile  # noqa: E402
+from sevmir_meas import compliance, figures, rawfile, settle  # noqa: E402
 
 
 def main():
@@ -27,6 +30,10 @@ def main():
     for name, error in errors.items():
         print(f"err_{name}_pct = {error:.6g}")
     print(f"err_worst_pct = {compliance.worst_signed(list(errors.values())):.6g}")
+
+    # largest change of either output over the last 2 us
+    waves = [plot.vector(name).real for name in ("i(vs1)", "i(vs3)")]
+    print(f"drift_pct = {settle.largest_drift_pct(plot.vector('time').real, waves):.6g}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,11 @@ import os
 import sys
 from pathlib import Path
 
+# One BLAS thread: numpy's start-up on every core costs more than this whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sevmir_meas import figures, rawfile  # noqa: E402
+from sevmir_meas import figures, rawfile, settle  # noqa: E402
 
 PROBES = {"1x": "vp1", "2x": "vp2", "half": "vph", "3x": "vp3"}
 NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
@@ -34,6 +37,10 @@ def main():
         print(f"err_{name}_pct = {error:.6g}")
     print(f"err_worst_pct = {worst:.6g}")
     print(f"i_supply_ua = {supply * 1e6:.6g}")
+
+    # largest change of any output over the last 2 us
+    waves = [plot.vector(f"i({probe})").real for probe in PROBES.values()]
+    print(f"drift_pct = {settle.largest_drift_pct(plot.vector('time').real, waves):.6g}")
     for figure, node in NODES.items():
         print(f"{figure} = {last(node):.6g}")
 

@@ -33,7 +33,8 @@ xrep rep sevmir_rreplica
 * Gear integration, because the trapezoidal rule rings on the supply and probe currents.
 .options method=gear
 
-.tran 0.1u 90u
+* Each level is read 29 us after its step, so steps of up to 0.5 us serve.
+.tran 0.1u 90u 0 0.5u
 
 .control
 set num_threads=1

@@ -5,12 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread: numpy's start-up on every core costs more than the fit.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from sevmir_meas import modelfit, rawfile  # noqa: E402
+from sevmir_meas import modelfit, rawfile, settle  # noqa: E402
 from sevmir_meas.figures import core_current  # noqa: E402
 
 # Nine fit runs, three temperatures by three supplies, and check runs between them. Each run
@@ -26,10 +29,11 @@ LEAST_CORE = 16e-6
 COMPLIANCE = 0.45
 
 # timing of each run (s): start-up with outputs at vref, sweep, back to vref, PD
-T_HOLD = 29e-6
-T_SWEEP = (40e-6, 240e-6)
-T_PD = 250e-6
-T_END = 290e-6
+# The outputs are read at vref at 50 us, once ISRC3X has settled through its gate filters.
+T_HOLD = 50e-6
+T_SWEEP = (60e-6, 260e-6)
+T_PD = 270e-6
+T_END = 310e-6
 
 DECK = """sevmir model bench, {what} at {temp} C and {vdd} V
 {head}
@@ -84,7 +88,7 @@ class BenchError(Exception):
 
 def sweep(vdd):
     t0, t1 = T_SWEEP
-    return (f"pwl(0 {VREF} 30u {VREF} 35u 0 {t0} 0 {t1} {vdd} "
+    return (f"pwl(0 {VREF} {T_HOLD} {VREF} {T_HOLD + 5e-6} 0 {t0} 0 {t1} {vdd} "
             f"{t1 + 5e-6} {VREF})")
 
 
@@ -150,6 +154,9 @@ def figures_of(plot, temp, vdd, transistor):
     run["vcn"] = at(plot, "v(vcn)", T_HOLD)
     run["vcp"] = vdd - at(plot, "v(vcp)", T_HOLD)
     run["leak"] = max(abs(float(output_current(plot, probe, T_END))) for _, probe, _ in OUTPUTS)
+    held = plot.vector("time").real <= T_HOLD
+    run["drift"] = settle.largest_drift_pct(plot.vector("time").real[held],
+                                            [plot.vector(f"i({probe})").real[held] for _, probe, _ in OUTPUTS])
     for name, probe, _ in OUTPUTS:
         run[f"hold_{name}"] = float(output_current(plot, probe, T_HOLD))
         run[f"fit_{name}"] = output_current(plot, probe, sweep_times(vdd, fit_v))
@@ -254,6 +261,8 @@ def main():
 
     (out / "sevmir_fit.model").write_text(f".model sevmir_fit sevmir {card}\n")
     print(f"err_1x_pct = {worst * 100:.6g}")
+    # largest change of any transistor output over the 2 us before the vref reading
+    print(f"drift_pct = {max(run['drift'] for run in runs):.6g}")
     for name, value in ratios.items():
         print(f"ratio_{name}_pct = {value * 100:.6g}")
     print(f"i0_ua = {p['i0'] * 1e6:.6g}")

@@ -42,7 +42,9 @@ xrep rep sevmir_rreplica
 * Gear integration, because the trapezoidal rule rings on the supply and probe currents.
 .options method=gear
 
-.tran 20n 40u
+* The outputs are read at 60 us, once ISRC3X has settled through its gate filters. Steps are
+* capped at 0.2 us, and the truncation-error control shortens them where the start-up fires.
+.tran 0.2u 60u 0 0.2u
 
 .control
 set num_threads=1

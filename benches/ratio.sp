@@ -13,9 +13,10 @@ vcasp high 0 pwl(0 0 10u {vdd - 0.2})
 vpd pdin 0 0
 rpd pdin pd 5k
 
-* sweep sources, 30 us to 130 us, each through 100 Ohm
-vsweepn sn 0 pwl(0 0 10u 0.4 30u 0.4 130u {vdd + 0.02})
-vsweepp sp 0 pwl(0 0 10u -0.03 30u -0.03 130u {vdd - 0.4})
+* sweep sources, each through 100 Ohm
+* The sweeps start at 50 us, once ISRC3X has settled through its gate filters.
+vsweepn sn 0 pwl(0 0 10u 0.4 50u 0.4 150u {vdd + 0.02})
+vsweepp sp 0 pwl(0 0 10u -0.03 50u -0.03 150u {vdd - 0.4})
 
 * one macro for each swept output, the others on their client pairs
 xdut1 vdd 0 pd a1 a2 ah a3 acn acp sevmir
@@ -65,7 +66,7 @@ xrep rep sevmir_rreplica
 * Gear integration, because the trapezoidal rule rings on the supply and probe currents.
 .options method=gear
 
-.tran 0.1u 130u 0 0.2u
+.tran 0.1u 150u 0 0.2u
 
 .control
 set num_threads=1

@@ -4,10 +4,13 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sevmir_meas import compliance, figures, rawfile  # noqa: E402
+# One BLAS thread: numpy's start-up on every core costs more than this whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-SWEEP_START = 30e-6
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sevmir_meas import compliance, figures, rawfile, settle  # noqa: E402
+
+SWEEP_START = 50e-6
 HEADROOM = 0.45
 
 # figure, macro instance, output node, probe, ratio, sink or source
@@ -33,6 +36,11 @@ def main():
         low, high = (HEADROOM, vdd) if kind == "sink" else (0.0, vdd - HEADROOM)
         worst = compliance.window_worst(plot.vector(f"v({node})").real[sweep], error, low, high)
         print(f"{figure} = {worst:.6g}")
+
+    # largest change of any output over the 2 us before the sweeps start
+    held = time <= SWEEP_START
+    waves = [plot.vector(f"i({probe})").real[held] for _, _, _, probe, _, _ in OUTPUTS]
+    print(f"drift_pct = {settle.largest_drift_pct(time[held], waves):.6g}")
 
 
 if __name__ == "__main__":

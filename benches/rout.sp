@@ -41,7 +41,7 @@ xcp vcp vddl high sevmir_cascp
 * Gear integration, because the trapezoidal rule rings on the supply and probe currents.
 .options method=gear
 
-.tran 0.1u 70u
+.tran 0.1u 70u 0 0.5u
 
 .control
 set num_threads=1

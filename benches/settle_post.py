@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread: numpy's start-up on every core costs more than this whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sevmir_meas import figures, rawfile, settle  # noqa: E402

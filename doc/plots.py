@@ -175,26 +175,56 @@ def plot_powerup(run):
     plt.close(fig)
 
 
+def save_spectrum(fig, ax, name, ylabel, title):
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel(ylabel)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(DOC / name, dpi=DPI, metadata=METADATA)
+    plt.close(fig)
+
+
 def plot_rejection(run):
     fig, ax = plt.subplots(figsize=SIZE)
     for corner, style in (("tt", "-"), ("ss_cold", "--")):
         plot = rawfile.read_one(run / "spec" / "psrr" / corner / "psrr.raw")
         frequency = plot.vector("frequency").real
         keep = (frequency >= 1e3) & (frequency <= 1e8)
-        for name, vector in (("ISNK1X", "v(snk1)"), ("ISRC3X", "v(src3)")):
+        outputs = (("ISNK1X", "v(snk1)"), ("ISNK2X", "v(snk2)"), ("ISNKH", "v(snkh)"),
+                   ("ISRC3X", "v(src3)"))
+        for color, (name, vector) in enumerate(outputs):
             ax.loglog(frequency[keep], np.abs(plot.vector(vector)[keep]), style,
-                      label=f"{name}, {corner}")
+                      color=f"C{color}", label=f"{name}, {corner}")
     for limit, hertz in ((5, 1e6), (10, 1e7)):
         ax.plot([hertz], [limit], "kv")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("output change (%/V of VDD)")
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
-    ax.set_title("Supply rejection, outputs on their loads (psrr bench); triangles are the rows",
-                 fontsize=9)
-    fig.tight_layout()
-    fig.savefig(DOC / "rejection.png", dpi=DPI, metadata=METADATA)
-    plt.close(fig)
+    save_spectrum(fig, ax, "rejection.png", "output change (%/V of VDD)",
+                  "Supply rejection of the four outputs on their loads (psrr bench); "
+                  "triangles are the rows")
+
+
+def plot_noise(run):
+    """ISNK1X and ISRC3X noise density at tt and at the corner where ISRC3X is noisiest."""
+    plots = {corner: rawfile.read_one(run / "spec" / "noise" / corner / "noise.raw")
+             for corner in CORNERS}
+
+    def isrc3x_at_10k(plot):
+        frequency = plot.vector("frequency").real
+        return np.interp(4, np.log10(frequency), plot.vector("isrc3x").real)
+
+    worst = max(CORNERS, key=lambda corner: isrc3x_at_10k(plots[corner]))
+    fig, ax = plt.subplots(figsize=SIZE)
+    lines = [("tt", "-")] if worst == "tt" else [("tt", "-"), (worst, "--")]
+    for corner, style in lines:
+        plot = plots[corner]
+        frequency = plot.vector("frequency").real
+        keep = (frequency >= 0.999e3) & (frequency <= 1.001e6)
+        for color, (name, vector) in enumerate((("ISNK1X", "isnk1x"), ("ISRC3X", "isrc3x"))):
+            ax.loglog(frequency[keep], plot.vector(vector).real[keep] * 1e12, style,
+                      color=f"C{color}", label=f"{name}, {corner}")
+    save_spectrum(fig, ax, "noise.png", "output current noise (pA/sqrt(Hz))",
+                  f"Output current noise on the loads (noise bench), tt and {worst}")
 
 
 def limits():
@@ -301,6 +331,7 @@ def main():
     plot_ratio(run)
     plot_powerup(run)
     plot_rejection(run)
+    plot_noise(run)
     stamp = datetime.datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime)
     print(f"plots: made from the run of {stamp:%Y-%m-%d %H:%M}")
 

@@ -3,13 +3,8 @@
 import numpy as np
 
 
-def settling_time(t, i, t_event, fraction=0.9, dead_below=16e-6):
-    """Return the time from t_event until i last rises through fraction of its final value.
-
-    i is the core current magnitude and its last sample is taken as final.
-    A core whose final current is under dead_below never started, and the
-    whole run length is returned so that it fails any settling limit.
-    """
+def _waveform(t, i):
+    """Return t and i as flat float arrays, or raise ValueError if they are no waveform."""
     t = np.asarray(t, dtype=float).ravel()
     i = np.asarray(i, dtype=float).ravel()
     if t.size != i.size:
@@ -20,6 +15,17 @@ def settling_time(t, i, t_event, fraction=0.9, dead_below=16e-6):
         raise ValueError("waveform contains NaN")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time is not strictly increasing")
+    return t, i
+
+
+def settling_time(t, i, t_event, fraction=0.9, dead_below=16e-6):
+    """Return the time from t_event until i last rises through fraction of its final value.
+
+    i is the core current magnitude and its last sample is taken as final.
+    A core whose final current is under dead_below never started, and the
+    whole run length is returned so that it fails any settling limit.
+    """
+    t, i = _waveform(t, i)
     if not t[0] <= t_event <= t[-1]:
         raise ValueError(f"event at {t_event:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
     if not 0 < fraction <= 1:
@@ -67,3 +73,31 @@ def all_below(values, limit):
     if np.isnan(magnitudes).any():
         raise ValueError("currents contain NaN")
     return bool(np.all(magnitudes < limit))
+
+
+def drift_pct(t, i, window=2e-6):
+    """Return the largest change of i over the last window of the run, in percent of its last value.
+
+    The change is taken against the last sample, at every sample inside the window and at the
+    window's start (interpolated), and returned as a magnitude. An output whose last value is
+    zero has no relative drift and raises ValueError.
+    """
+    t, i = _waveform(t, i)
+    if not window > 0:
+        raise ValueError(f"window must be positive, got {window}")
+    start = t[-1] - window
+    if start < t[0]:
+        raise ValueError(f"the run ({t[-1] - t[0]:g} s) is shorter than the window ({window:g} s)")
+
+    final = i[-1]
+    if final == 0:
+        raise ValueError("last value is zero")
+    inside = np.concatenate(([np.interp(start, t, i)], i[t > start]))
+    return float(100 * np.abs(inside - final).max() / abs(final))
+
+
+def largest_drift_pct(t, waves, window=2e-6):
+    """Return the largest drift_pct of several waveforms on one time axis."""
+    if not waves:
+        raise ValueError("no waveforms")
+    return max(drift_pct(t, wave, window) for wave in waves)

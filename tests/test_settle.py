@@ -77,3 +77,60 @@ def test_all_below():
         settle.all_below([], 1e-9)
     with pytest.raises(ValueError):
         settle.all_below([np.nan], 1e-9)
+
+
+def settling(t, final, tau):
+    """Output rising to final with one time constant."""
+    return final * (1 - np.exp(-t / tau))
+
+
+def test_drift_of_exponential():
+    # 2 us before the end of a 3 us time constant at 30 us
+    t = np.linspace(0, 30e-6, 3001)
+    i = settling(t, 40e-6, 3e-6)
+    expected = 100 * (np.exp(-28 / 3) - np.exp(-10)) / (1 - np.exp(-10))
+    assert settle.drift_pct(t, i) == pytest.approx(expected, rel=1e-3)
+    assert settle.drift_pct(t, i, window=4e-6) > 1.9 * expected
+
+
+def test_drift_is_a_magnitude_of_the_largest_change():
+    # a falling output and an overshoot inside the window, window start between samples
+    t = np.array([0.0, 1e-6, 2.5e-6, 3.5e-6, 4e-6])
+    falling = np.array([60e-6, 52e-6, 50.5e-6, 50.2e-6, 50e-6])
+    assert settle.drift_pct(t, falling) == pytest.approx(100 * (51e-6 - 50e-6) / 50e-6, rel=1e-9)
+    overshoot = np.array([0.0, 40e-6, 44e-6, 41e-6, 40e-6])
+    assert settle.drift_pct(t, overshoot) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_drift_of_flat_output_is_zero():
+    t = np.linspace(0, 10e-6, 11)
+    assert settle.drift_pct(t, np.full_like(t, -120e-6)) == 0.0
+
+
+def test_largest_drift_in_both_orders():
+    t = np.linspace(0, 30e-6, 3001)
+    fast = settling(t, 40e-6, 1e-6)
+    slow = settling(t, 120e-6, 3e-6)
+    worst = settle.drift_pct(t, slow)
+    assert worst > 100 * settle.drift_pct(t, fast)
+    assert settle.largest_drift_pct(t, [fast, slow]) == worst
+    assert settle.largest_drift_pct(t, [slow, fast]) == worst
+
+
+@pytest.mark.parametrize("t, i, window", [
+    ([0.0, 1e-6, 3e-6], [0.0, 1e-5, 5e-5], 4e-6),
+    ([0.0, 2e-6, 1e-6], [0.0, 1e-5, 5e-5], 1e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, 5e-5], 1e-6),
+    ([0.0], [5e-5], 1e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, np.nan, 5e-5], 1e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, 1e-5, 0.0], 1e-6),
+    ([0.0, 1e-6, 2e-6], [0.0, 1e-5, 5e-5], 0.0),
+])
+def test_drift_rejects_bad_input(t, i, window):
+    with pytest.raises(ValueError):
+        settle.drift_pct(t, i, window)
+
+
+def test_largest_drift_needs_waveforms():
+    with pytest.raises(ValueError):
+        settle.largest_drift_pct(np.linspace(0, 1e-5, 11), [])
