@@ -75,7 +75,7 @@ Electrical characteristics
 --------------------------
 
 Unless a figure in this datasheet names another run, it comes from the
-``signoff run`` of each configuration in CI on 2026-12-25 (commit f32047c),
+``signoff run`` of each configuration in CI on 2026-12-25 (commit 7341791),
 on transistors with all four leaves extracted from their layout (capacitance
 only) and the top cell's straps as the loads of ``benches/wires.spice``, and
 the bench that printed it is named beside it. Figures of the model say so.
@@ -123,6 +123,12 @@ the Verilog-A model with the transistors. The five corners are
 and the core current row also runs each corner's process at both supply and
 both temperature ends. The mismatch rows draw 200 seeds at 1.62 V and -40 C
 on the tt, ss and ff processes of tt, ss_cold and ff_cold.
+
+The function bench reads the outputs 60 us into its run, once ISRC3X, the
+slowest output, has settled through its gate filters. Over the 2 us before
+the reading no output moved by more than 0.00002% at any corner or supply and
+temperature end, nor by more than 0.00011% at any mismatch seed at 1.62 or
+1.5 V (``drift_pct``, the ``settled`` rows).
 
 .. include:: characteristics.rst
 
@@ -178,15 +184,32 @@ filters and are within 90% about 8.4 us later.
 
 .. figure:: rejection.png
 
-   Change of ISNK1X and ISRC3X per volt of VDD at tt and ss_cold, the
-   clients' own supply held (psrr bench, four extracted leaves). The
-   triangles are the project's rows at 1 and 10 MHz.
+   Change of each output per volt of VDD at tt and ss_cold, the clients'
+   own supply held (psrr bench, four extracted leaves). The three sinks lie
+   on one curve. The triangles are the project's rows at 1 and 10 MHz.
 
 Below about 10 kHz the outputs follow the core, which moves 0.2 to 0.8 %/V.
 From there to about 3 MHz they carry the core's own current ripple, passed by
 the filters. Above that the sinks keep falling with their filters, while
 ISRC3X rises again with the capacitance of its cascodes' drains and of the
 bank's wiring to VDD.
+
+.. figure:: noise.png
+
+   Current noise density of ISNK1X and ISRC3X on their loads at tt and at
+   ff_hot, the corner where ISRC3X is noisiest (noise bench, four extracted
+   leaves).
+
+From 1 kHz to 1 MHz ISNK1X carries 15.4 nA rms and ISRC3X 38.9 nA rms at
+tt, and 22.2 and 59.9 nA rms at worst (ss_hot). About half of that comes from
+the gate filters' resistors, whose thermal noise reaches the output gates
+below the filters' corners of some tens of kilohertz. With those resistors
+noiseless, ISRC3X would carry 15.8 nA rms at tt (design notes). The
+resistors, their capacitors and the rejection trade against each other. A
+smaller resistor alone lowers the noise but raises the filter's corner and
+loses rejection at 1 MHz, and a smaller resistor with a larger capacitor
+keeps both at the cost of area. A client that needs a quieter tail should
+filter its own gate.
 
 .. figure:: sevmir_core_layout.png
 
@@ -278,11 +301,16 @@ times that current, times a smooth compliance knee, plus its output
 conductance. VCN and VCP are fitted voltages, and PD takes every output to
 leakage through a smooth step. The model bench fits all of it at each corner
 to nine transistor runs (three temperatures by three supplies) and compares
-ISNK1X at points that the fit did not use. Its worst error was 0.072 to 0.138%
+ISNK1X at points that the fit did not use. Its worst error was 0.070 to 0.135%
 over the five corners (model bench, four extracted leaves). At tt the
-fit gave i0 = 39.77 uA, tc1 = 2,860 ppm/C, tc2 = -1.38 ppm/C2,
-kvdd = 0.20%/V and an ISNK1X output resistance of 9.6 MOhm. At ss_cold it gave
-32.71 uA, 2,746 ppm/C, -1.39 ppm/C2, 0.21%/V and 10.4 MOhm.
+fit gave i0 = 39.78 uA, tc1 = 2,860 ppm/C, tc2 = -1.37 ppm/C2,
+kvdd = 0.19%/V and an ISNK1X output resistance of 9.6 MOhm. At ss_cold it gave
+32.71 uA, 2,746 ppm/C, -1.38 ppm/C2, 0.20%/V and 10.4 MOhm.
+
+The model is static. Every output takes its final current as soon as PD
+falls, where the transistors take up to 15.9 us, and the supply coefficient
+applies at every frequency, so the model shows neither the start-up nor the
+rejection's rise above 10 kHz.
 
 Layout
 ------
@@ -392,7 +420,9 @@ extracted start-up and core). The
 outputs turn off through the bank's gate filters within a few microseconds
 of PD rising. After PD is released the core is back within 90% of its final
 current within 6.6 us and every output within 15.9 us at every
-corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``).
+corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``). The
+project's rows ``outputs_ramp`` and ``outputs_release`` hold the outputs to
+20 us, as the specification holds the core.
 
 Neither the core nor any output overshoots at power-up or at a PD release.
 The largest output's peak over its final current is 1.00 at every corner
@@ -404,8 +434,9 @@ already running when VDD crosses 1.62 V. A client should not count on its
 tail current before then.
 
 Each output moves by less than 1 %/V of VDD at DC, 5 %/V at 1 MHz and 10 %/V
-at 10 MHz at every corner (psrr bench, worst at ss_cold on ISRC3X: 0.60, 3.75 and
-8.44 %/V). So 50 mV of 10 MHz ripple on VDD moves a tail current by at most
+at 10 MHz at every corner. The psrr bench reads all four outputs, and the
+worst is ISRC3X at ss_cold: 0.60, 3.75 and 8.44 %/V (ISNK1X 3.39 %/V at
+1 MHz). So 50 mV of 10 MHz ripple on VDD moves a tail current by at most
 0.42%. ISRC3X is the weaker
 output above 3 MHz, and a client that needs more should decouple its own
 supply.

@@ -354,3 +354,58 @@ rail at about 2.7 Ohm um, 5 to 7 uV, and the sense copy's leg adds 23 uV.
 The worst pair is the sense copy against the bank's far end with VDD fed at
 the bank's end, 48 uV, against 0.1 mV. Each finger's own via1 carries the same
 8.4 uA in every unit, so it shifts all of them alike.
+
+ISRC3X read before it had settled
+---------------------------------
+
+Once the bank had its gate filters, ISRC3X settled with a time constant of
+about 2.7 us at ss_cold, and the benches still read it at the times chosen
+before the filters. The function, outputs and edges decks read every output
+at 40 us. At ss_cold and 1.5 V ISRC3X was still moving by 0.19% over the 2 us
+before that reading, 0.005% before 50 us and 0.0001% before 60 us (function
+bench, four extracted leaves, hand runs of the run folder). The ratio bench
+began its sweeps at 30 us, and at ss_cold ISRC3X's compliance window opened
+near 31.7 us, so ``ratio_3x`` read -0.93% where the settled output reads
+-0.65%.
+
+The decks now read at 60 us and the ratio bench sweeps from 50 us. The
+function, outputs, edges and ratio benches and the model bench print
+``drift_pct``, the largest change of any output over the 2 us before the
+reading, and the ``settled`` rows hold the function bench's figure to 0.02%
+at every corner, at the supply and temperature ends and at the mismatch
+rows' seeds. With the later reading ``function_ratio`` moved from -0.66 to
+-0.63% at ss_cold (``signoff sim --samples 0`` before and after).
+
+Decks that cost more than their readings
+----------------------------------------
+
+``.tran 20n 40u`` caps the step at 20 ns when no maximum step is given, so
+the function deck made about 2,000 points where the outputs sit still for most
+of the run. With the four leaves extracted at ss_cold it took 3.0 s of ngspice
+CPU time, and its post script another 0.6 to 0.9 s, most of it numpy's BLAS
+starting a thread on each of the eight cores. That was multiplied by the
+1,200 mismatch decks of every CI run.
+
+Every deck now gives its maximum step (0.2 us where the start-up fires, 0.5 us
+for the line and output resistance steps), and the post scripts run one BLAS
+thread. The function deck takes 1.2 s and its post script 0.07 s (one deck at
+ss_cold, idle machine), and its figures agree with 20 ns steps to four
+decimals at the same 60 us reading at all five corners.
+
+Filter resistors double the output noise
+----------------------------------------
+
+Each gate filter's resistor puts its own thermal noise on the output
+device's gate below the filter's corner, where the capacitor does not yet
+short it. At tt the noise bench gave 131.6 pA/sqrt(Hz) at 10 kHz and
+38.9 nA rms from 1 kHz to 1 MHz on ISRC3X, and 15.4 nA rms on ISNK1X. A copy
+of the same run folder with the bank's res_high_po filter resistors made
+noiseless (the kit's model copied with ``noisy=0``, a hand run of ngspice)
+gave 65.5 pA/sqrt(Hz), 15.8 nA and 9.7 nA. The kit's res_high_po does make
+thermal noise in ngspice: one 12.3 um segment of the core's resistor gave
+exactly sqrt(4kTR) in ``.noise``.
+
+Nothing was changed. A smaller resistor with a larger capacitor would keep
+the filter's corner, and so the supply rejection, with less noise, at the
+cost of area. The noise rows hold today's figures, so that a change that adds
+noise is seen.

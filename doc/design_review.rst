@@ -28,7 +28,9 @@ Rows 26 to 33 come from a third review of the landed macro with the drawn
 core. Its two serious findings, the start-up peak and the supply rejection,
 have rows of the project's own in ``signoff/sevmir.toml``. Rows 34 to 41
 come from drawing the bias generator, the bank and the top cell, and from the
-plan's review of that work.
+plan's review of that work. Rows 42 to 47 come from a fifth review, held on
+the landed macro with all four leaves drawn. Rows 43 and 47 concern the
+trimmed variant and stay open until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -440,3 +442,53 @@ plan's review of that work.
        lines, and ISRC3X's line is short (four attempts in the design
        notes).
      - ``psrr_1mhz`` and ``psrr_10mhz``, with the bank extracted.
+   * - 42
+     - CI would not fit a 2-core machine once the trim search lands. A clean
+       clone ran ``.ci/run`` in 14 min 43 s on 8 cores with 88.5 min of user
+       and 4.9 min of system time, most of it in 1,200 mismatch decks held to
+       20 ns steps.
+     - serious
+     - Every deck gives a maximum step fitted to what it reads, and the post
+       scripts run one BLAS thread. The figures before and after were
+       compared at the five corners (design notes, "Decks that cost more
+       than their readings"). CI's user and system time is in the README.
+     - The README's CI time, a measurement and not a gate.
+   * - 43
+     - The trimmed variant's search and start-up budgets date from before the
+       bank's filters and the current-limited kick.
+     - serious
+     - Open, for the trimmed variant.
+     - Not built (``sevmir_trim`` in ``signoff/pending``).
+   * - 44
+     - The filters' resistors double the outputs' current noise, and no
+       figure said so.
+     - minor
+     - A noise bench reads each output's density at 10 kHz and its noise
+       from 1 kHz to 1 MHz, and rows hold ISNK1X and ISRC3X with a tenth to
+       spare over the worst corner. The datasheet gives the curve and the
+       trade against area and rejection (design notes, "Filter resistors
+       double the output noise").
+     - ``noise_1x_10k``, ``noise_1x_rms``, ``noise_3x_10k`` and
+       ``noise_3x_rms`` at every corner.
+   * - 45
+     - The datasheet said that every output meets the rejection, but the
+       psrr bench read ISNK1X and ISRC3X only.
+     - minor
+     - The psrr bench reads all four outputs, and its rows judge the worst.
+     - ``psrr_dc``, ``psrr_1mhz`` and ``psrr_10mhz`` at every corner.
+   * - 46
+     - ISRC3X was still settling when the function and mismatch decks read
+       it, and when the ratio bench began its sweep.
+     - minor
+     - The decks read at 60 us and the ratio bench sweeps from 50 us, and the
+       function bench prints the largest drift of any output over the last
+       2 us (design notes, "ISRC3X read before it had settled").
+     - ``settled`` and ``settled_ends`` at every corner, ``settled_mc`` and
+       ``settled_mc15`` at every seed of the mismatch rows.
+   * - 47
+     - The Verilog-A model has no dynamics, and its datasheet section did not
+       say so.
+     - minor
+     - The datasheet's model section says so. A lag on each output and the
+       rejection's pole and zero are left for the trimmed variant's model.
+     - Not built (``sevmir_trim`` in ``signoff/pending``).

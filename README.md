@@ -31,62 +31,65 @@ The subcircuit is `sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP` in `spi
 
 ## Results
 
-All four leaves are drawn and assembled in the top cell `sevmir` (`layout/sevmir_layout.tcl` and `layout/sevmir_macro.tcl`). Each figure below comes from one of three runs made on 2026-12-25 with the same schematics:
+All four leaves are drawn and assembled in the top cell `sevmir` (`layout/sevmir_layout.tcl` and `layout/sevmir_macro.tcl`). Every figure below comes from `.ci/run` on a clean clone of commit 7341791 with an empty HOME, on 2026-12-25. Its `signoff run signoff/sevmir.toml` simulates the start-up, core, bias generator and bank as extracted by Magic (capacitance only), with the top cell's straps as the loads of `benches/wires.spice`, and signoff's table marks every row "met", none of them "on the schematic".
 
-- **four leaves extracted**: `.ci/run` on a clean clone of commit f32047c with an empty HOME, whose `signoff run signoff/sevmir.toml` simulates the start-up, core, bias generator and bank as extracted by Magic (capacitance only), with the top cell's straps as the loads of `benches/wires.spice`. signoff's table marks these rows "met", with no "on the schematic".
-- **core extracted**: `signoff sim` of the same benches with a copy of `signoff/sevmir.toml` that has no layout key for the bias generator and the bank, so that only the start-up and core are extracted, as before the bank was drawn.
-- **schematic**: `signoff sim signoff/sevmir.toml function ratio rout line powerup pdrelease loop psrr --schematic --samples 0`, every leaf on its schematic.
+Each bench runs at the five corners of the corner table below, and each row is judged at every corner unless it says otherwise. A figure is the worst over the corners, and "at" names its corner.
 
-The two `signoff sim` runs skip the mismatch rows and the model bench, and their cells say "not run". Each bench runs at the five corners of the third table, and each row is judged at every corner unless it says otherwise. A figure is the worst over the corners, and "at" names the corner of the worst with four leaves extracted. Only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin between the schematic and the extracted columns (design notes, "Supply rejection lost in the drawn bank").
+| Row | Limit | tt | Worst | At |
+|---|---|---|---|---|
+| ISNK1X on its load, tt only | 38 to 42 uA | 39.76 uA | | |
+| worst ratio error, outputs on their loads | ±3% | −0.43% | −0.63% | ss_cold |
+| ISNK1X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.67% | ff_cold |
+| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.68% | ff_cold |
+| ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.67% | ff_cold |
+| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.48% | −0.65% | ss_cold |
+| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 31.9 to 50.4 uA | 26.2 and 67.3 uA | ff_cold, ss_hot |
+| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.67% | −3.75% | ss_cold |
+| ISNK2X mismatch, same condition | ±5% | −3.33% | −3.39% | ss_cold |
+| ISNKH mismatch, same condition | ±5% | −3.63% | −3.71% | ss_cold |
+| ISRC3X mismatch, same condition | ±5% | −2.67% | −2.77% | ss_cold |
+| least core current of 200 seeds, same condition | ≥ 16 uA | 31.0 uA | 25.5 uA | ff_cold |
+| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.87 us | 5.36 us | ss_cold |
+| start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
+| start-up after PD release | ≤ 20 us | 2.72 us | 6.63 us | ss_cold |
+| ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | ff_hot |
+| core current change, 1.62 to 1.98 V | ≤ 2% | 0.064% | 0.113% | ff_cold |
+| supply current less the outputs, tt only | ≤ 210 uA | 160.6 uA | | |
+| self-bias loop gain, peak | ≤ 0.8 | 0.56 | 0.59 | ss_hot |
+| Verilog-A model against the transistors, ISNK1X | ≤ 3% | 0.083% | 0.135% | ff_cold |
+| ISNK2X ratio error of the compiled model (the project's own row) | ±3% | −0.002% | −0.003% | ff_cold |
 
-| Row | Limit | tt, four leaves extracted | Worst, schematic | Worst, core extracted | Worst, four leaves extracted | At |
-|---|---|---|---|---|---|---|
-| ISNK1X on its load, tt only | 38 to 42 uA | 39.76 uA | 39.76 uA | 39.76 uA | | |
-| worst ratio error, outputs on their loads | ±3% | −0.43% | −0.66% | −0.56% | −0.66% | ss_cold |
-| ISNK1X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.67% | 0.57% | 0.67% | ff_cold |
-| ISNK2X ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.68% | 0.58% | 0.68% | ff_cold |
-| ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.67% | 0.57% | 0.67% | ff_cold |
-| ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.48% | −0.77% | −0.73% | −0.93% | ss_cold |
-| core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 31.9 to 50.4 uA | 26.2 and 67.3 uA | 26.2 and 67.3 uA | 26.2 and 67.3 uA | ff_cold, ss_hot |
-| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.67% | not run | not run | −3.75% | ss_cold |
-| ISNK2X mismatch, same condition | ±5% | −3.32% | not run | not run | −3.39% | ss_cold |
-| ISNKH mismatch, same condition | ±5% | −3.63% | not run | not run | −3.71% | ss_cold |
-| ISRC3X mismatch, same condition | ±5% | −2.68% | not run | not run | −2.80% | ss_cold |
-| least core current of 200 seeds, same condition | ≥ 16 uA | 31.7 uA | not run | not run | 25.5 uA | ff_cold |
-| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.87 us | 4.93 us | 5.26 us | 5.36 us | ss_cold |
-| start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | 0 us | 0 us | every corner |
-| start-up after PD release | ≤ 20 us | 2.72 us | 6.27 us | 6.52 us | 6.63 us | ss_cold |
-| ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | 4.8 MOhm | 4.8 MOhm | ff_hot |
-| core current change, 1.62 to 1.98 V | ≤ 2% | 0.064% | 0.113% | 0.113% | 0.113% | ff_cold |
-| supply current less the outputs, tt only | ≤ 210 uA | 160.6 uA | 160.6 uA | 160.6 uA | | |
-| self-bias loop gain, peak | ≤ 0.8 | 0.56 | 0.59 | 0.59 | 0.59 | ss_hot |
-| Verilog-A model against the transistors, ISNK1X | ≤ 3% | 0.083% | not run | not run | 0.138% | ff_cold |
-| ISNK2X ratio error of the compiled model (the project's own row) | ±3% | −0.002% | not run | not run | −0.003% | ff_cold |
-
-The core current is 39.77 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.78% for ISNK1X at ss_cold, least core current 25.5 uA), both with four leaves extracted. A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V.
+The core current is 39.78 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.78% for ISNK1X at ss_cold, least core current 25.5 uA). A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The schematic was last compared with the extracted leaves on the benches of commit f32047c, where only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin (design notes, "Supply rejection lost in the drawn bank").
 
 The locked rows of the drawn cells, from the same CI run, each at the five corners and both supply and temperature ends (20 runs):
 
 | Row | Configuration | What is extracted | Limit | Worst | At |
 |---|---|---|---|---|---|
 | `core_drawn`, core current | `sevmir_core.toml` | start-up and core | 16 to 100 uA | 26.2 and 67.3 uA | ff_cold and ss_hot |
-| `bank_drawn`, worst ratio error of the four outputs | `sevmir_blocks.toml` | bias generator and bank | ±3% | −0.76% | ss_cold, −40 C, 1.62 V |
-| `biasgen_drawn`, ISNK1X at 0.45 V and ISRC3X at VDD − 0.45 V | `sevmir_blocks.toml` | bias generator and bank | ±3% | −0.76% | ss_cold, −40 C, 1.62 V |
-| `macro_drawn`, worst ratio error of the four outputs | `sevmir_macro.toml` | the whole macro | ±3% | −0.66% | ss_cold, −40 C, 1.62 V |
+| `bank_drawn`, worst ratio error of the four outputs | `sevmir_blocks.toml` | bias generator and bank | ±3% | −0.73% | ss_cold, −40 C, 1.62 V |
+| `biasgen_drawn`, ISNK1X at 0.45 V and ISRC3X at VDD − 0.45 V | `sevmir_blocks.toml` | bias generator and bank | ±3% | −0.73% | ss_cold, −40 C, 1.62 V |
+| `macro_drawn`, worst ratio error of the four outputs | `sevmir_macro.toml` | the whole macro | ±3% | −0.63% | ss_cold, −40 C, 1.62 V |
 
-The `bank` and `edges` benches of `sevmir_blocks.toml` bring the start-up and core as schematics and no strap loads. `bank_drawn` reads 0.09% further from nominal than `function_ratio` at the same condition, and that difference was not looked into.
+The `bank` and `edges` benches of `sevmir_blocks.toml` bring the start-up and core as schematics and no strap loads. `bank_drawn` reads 0.10% further from nominal than `function_ratio` at the same condition, and that difference was not looked into.
 
-The project's own rows in `signoff/sevmir.toml` hold the start-up peak and the supply rejection at every corner. With four leaves extracted, from the same CI run:
+The project's own rows in `signoff/sevmir.toml` hold the settled readings, the outputs' start, the start-up peak, the supply rejection of all four outputs and the output noise at every corner. From the same CI run:
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | Worst, schematic |
-|---|---|---|---|---|---|---|---|
-| largest output's peak over its final current, 10 us ramp (`powerup_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| the same after a PD release (`pdrelease_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| worse of ISNK1X and ISRC3X per volt of VDD, DC (`psrr_dc`) | ≤ 1 %/V | 0.32 | 0.60 | 0.40 | 0.22 | 0.50 | 0.60 |
-| the same at 1 MHz (`psrr_1mhz`) | ≤ 5 %/V (stretch 0.6) | 2.71 | 3.75 | 2.52 | 2.13 | 3.17 | 2.37 |
-| the same at 10 MHz (`psrr_10mhz`) | ≤ 10 %/V (stretch 6) | 4.97 | 8.44 | 3.23 | 3.01 | 6.73 | 7.08 |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| largest change of any output over the 2 us before the function bench reads them (`settled`, %) | ≤ 0.02 | 8.5e−7 | 1.3e−5 | 3.3e−7 | 9.2e−8 | 3.8e−6 |
+| every output within 90% after a 10 us ramp crosses 1.62 V (`outputs_ramp`, us) | ≤ 20 | 10.3 | 14.6 | 8.0 | 8.7 | 12.6 |
+| every output within 90% after a PD release (`outputs_release`, us) | ≤ 20 | 11.2 | 15.9 | 10.1 | 9.2 | 12.7 |
+| largest output's peak over its final current, 10 us ramp (`powerup_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| the same after a PD release (`pdrelease_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| largest change of the four outputs per volt of VDD, DC (`psrr_dc`, %/V) | ≤ 1 | 0.32 | 0.60 | 0.40 | 0.22 | 0.50 |
+| the same at 1 MHz (`psrr_1mhz`, %/V) | ≤ 5 (stretch 0.6) | 2.71 | 3.75 | 2.52 | 2.13 | 3.17 |
+| the same at 10 MHz (`psrr_10mhz`, %/V) | ≤ 10 (stretch 6) | 4.97 | 8.44 | 3.23 | 3.01 | 6.73 |
+| ISNK1X noise density at 10 kHz (`noise_1x_10k`, pA/√Hz) | ≤ 66.9 | 44.0 | 33.7 | 60.8 | 60.8 | 33.9 |
+| ISNK1X noise, 1 kHz to 1 MHz (`noise_1x_rms`, nA rms) | ≤ 24.5 | 15.4 | 11.4 | 21.9 | 22.2 | 11.2 |
+| ISRC3X noise density at 10 kHz (`noise_3x_10k`, pA/√Hz) | ≤ 213 | 131.6 | 99.9 | 193.0 | 191.5 | 101.7 |
+| ISRC3X noise, 1 kHz to 1 MHz (`noise_3x_rms`, nA rms) | ≤ 65.9 | 38.9 | 28.2 | 59.1 | 59.9 | 28.2 |
 
-Both peak rows meet their stretch limit. The supply rejection stretch rows are missed, at every corner at 1 MHz and at ss_cold and ff_cold at 10 MHz, and gate nothing. After a 10 us ramp every output is within 90% of its final current 14.6 us after VDD crosses 1.62 V, and 15.9 us after a PD release, at worst (ss_cold, `t_outputs_us` of the two benches).
+The settled readings are also held at both supply and temperature ends of each corner (`settled_ends`, at most 1.3e−5%) and at every seed of the mismatch rows at 1.62 V and 1.5 V (`settled_mc` and `settled_mc15`, at most 1.7e−5% and 1.1e−4%). The noise limits are the worst corner's figures with a tenth to spare, so that a change that adds noise is seen. Both peak rows meet their stretch limit. The supply rejection stretch rows are missed, at every corner at 1 MHz and at ss_cold and ff_cold at 10 MHz, and gate nothing. ISRC3X is the worst output of the rejection rows at every corner.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -112,7 +115,9 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the trimmed variant that the specification names as later work. All four configurations end in `SIGNOFF PASS`, and every planted fault was caught in that run. The CI run took 32 min 36 s on 8 cores, over the plan's budget of 30 min, most of it in the 1,200 mismatch decks with the bank extracted. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the trimmed variant that the specification names as later work. All four configurations end in `SIGNOFF PASS`, and every planted fault was caught in that run. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run above took 7 min 31 s on 8 cores with 37.4 min of user and 4.2 min of system time, 41.5 core-minutes in all (GNU time around `.ci/run`). Its wall time went to the Python setup, the tests and the layout (11 s), `signoff run` of `sevmir.toml` (6 min 6 s, of which 272 s for the benches and 94 s for the planted faults), `sevmir_blocks.toml` (28 s), `sevmir_core.toml` (12 s) and `sevmir_macro.toml` (32 s). Most of the CPU time is the 1,200 mismatch decks, now about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold). About 138 core-minutes are left for the trimmed variant, whose search is planned at about 1,000 run-equivalents. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
 ## Use
 
