@@ -15,7 +15,7 @@ MODEL = build/model/sevmir.osdi
 # in a copy of the project. We call modules with python -m, which works in the copy too.
 PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: setup test layout layout-plot model plots function bench signoff lock ci crossings fingers
+.PHONY: setup test layout layout-plot model plots function bench signoff lock ci crossings fingers trim-codes
 
 # Python packages of the measurement scripts, in a virtual environment of the build folder
 # A distribution's own python3 refuses pip installs (PEP 668), which is why we make build/venv.
@@ -81,6 +81,9 @@ plots: $(SETUP) $(MODEL)
 # longer runs outside CI, recorded in doc/
 crossings: $(SETUP)
 	$(PYTHON) sweeps/crossings.py
+
+trim-codes: $(SETUP) $(LAYOUT)
+	$(PYTHON) sweeps/trimcodes.py
 
 fingers:
 	signoff sim sweeps/fingers.toml fingers --corner tt --samples 200 --at vdd=1.62 --at temp=-40

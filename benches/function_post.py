@@ -1,7 +1,10 @@
 """Figures of the function bench, or of a deck run like it, taken at the end of the run.
 
-The one argument names the raw file (function.raw when it is left out)."""
+The first argument names the raw file (function.raw when it is left out). With --against 1x the
+ratio errors are taken against ISNK1X, as for the trimmed variant, whose outputs no longer
+follow the core current."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -14,11 +17,15 @@ from sevmir_meas import figures, rawfile, settle  # noqa: E402
 
 PROBES = {"1x": "vp1", "2x": "vp2", "half": "vph", "3x": "vp3"}
 NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
+TRIM_NODES = {"vbn_v": "v(xdut.vbn)", "vbpt_v": "v(xdut.vbpt)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
 
 
 def main():
-    raw = sys.argv[1] if len(sys.argv) > 1 else "function"
-    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / f"{raw}.raw")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("raw", nargs="?", default="function")
+    parser.add_argument("--against", choices=["core", "1x"], default="core")
+    args = parser.parse_args()
+    plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / f"{args.raw}.raw")
 
     def last(name):
         return plot.vector(name).real[-1]
@@ -28,12 +35,15 @@ def main():
 
     core = figures.core_current(last(vr), last("v(rep)"))
     outputs = {name: last(f"i({probe})") for name, probe in PROBES.items()}
-    errors, worst = figures.ratio_errors(outputs, core)
+    reference = core if args.against == "core" else outputs["1x"]
+    errors, worst = figures.ratio_errors(outputs, reference)
     supply = figures.supply_current(last("i(vdd)"), outputs["3x"])
 
     print(f"i_core_ua = {core * 1e6:.6g}")
     print(f"i_1x_ua = {outputs['1x'] * 1e6:.6g}")
     for name, error in errors.items():
+        if args.against == "1x" and name == "1x":
+            continue
         print(f"err_{name}_pct = {error:.6g}")
     print(f"err_worst_pct = {worst:.6g}")
     print(f"i_supply_ua = {supply * 1e6:.6g}")
@@ -41,7 +51,7 @@ def main():
     # largest change of any output over the last 2 us
     waves = [plot.vector(f"i({probe})").real for probe in PROBES.values()]
     print(f"drift_pct = {settle.largest_drift_pct(plot.vector('time').real, waves):.6g}")
-    for figure, node in NODES.items():
+    for figure, node in (NODES if args.against == "core" else TRIM_NODES).items():
         print(f"{figure} = {last(node):.6g}")
 
 

@@ -1,4 +1,4 @@
-"""Settling time of the core and the outputs, and the outputs' peak, after power-up or power-down release."""
+"""Settling time of the core, ISNK1X and the outputs, and the outputs' peak, after power-up or power-down release."""
 
 import argparse
 import os
@@ -35,15 +35,16 @@ def core_current(plot):
 
 def print_outputs(plot, time, event, window):
     """Print the largest output's peak over its final current, within the window, and the
-    time from the event until the last output is within 90% of its final current."""
+    time from the event until ISNK1X, and then the last output, is within 90% of its final current."""
     # A macro that never started has no peak, and its settling time fails its own row.
-    waves = [plot.vector(f"i({probe})").real for probe in PROBES]
+    waves = {probe: plot.vector(f"i({probe})").real for probe in PROBES}
     try:
-        print(f"peak_ratio = {figures.largest_peak_ratio([wave[window] for wave in waves]):.6g}")
+        print(f"peak_ratio = {figures.largest_peak_ratio([wave[window] for wave in waves.values()]):.6g}")
     except ValueError as error:
         print(f"no peak_ratio: {error}", file=sys.stderr)
-    latest = max(settle.settling_time(time, wave, event, dead_below=OUTPUT_DEAD) for wave in waves)
-    print(f"t_outputs_us = {latest * 1e6:.6g}")
+    times = {probe: settle.settling_time(time, wave, event, dead_below=OUTPUT_DEAD) for probe, wave in waves.items()}
+    print(f"t_1x_us = {times['vp1'] * 1e6:.6g}")
+    print(f"t_outputs_us = {max(times.values()) * 1e6:.6g}")
 
 
 def powerup(folder):

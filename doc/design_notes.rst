@@ -409,3 +409,77 @@ Nothing was changed. A smaller resistor with a larger capacitor would keep
 the filter's corner, and so the supply rejection, with less noise, at the
 cost of area. The noise rows hold today's figures, so that a change that adds
 noise is seen.
+
+Trimmed variant: the CTAT term at ss, -40 C and 1.62 V
+------------------------------------------------------
+
+The trimmed variant adds to a copy of the core current a current that falls
+with temperature, in the proportion that cancels the first-order term, and
+trims the sum. At ss, -40 C and 1.62 V a PMOS diode takes 1.08 to 1.2 V and an
+NMOS diode 0.62 to 0.69 V, so a gate-source voltage across a resistor behind a
+follower and a mirror stacks about 1.8 V and never runs. A PMOS VSG across a
+resistor from VDD leaves room: in the chosen cell xmc's VSG is 1.20 V there
+(g at 0.42 V, function bench at ss_cold on the variant), which leaves 0.42 V
+for the core copy that sinks g, and the diode node VBPT sits at 0.47 V, the
+VDS of the PTAT copy.
+
+The first cut held rc's node with a local loop: xmc's drain against a core
+copy, an NMOS inverting stage with a PMOS load, and an NMOS that sank g. It had
+three high-impedance nodes and no compensation. Its transients took about a
+minute of CPU time each instead of one second, and the loop's nodes ended at
+random points between the rails at every corner (schematic, hand runs), which
+is an oscillating loop. No AC analysis was run on it. The chosen cell has no
+loop: xmc is a diode in parallel with rc, both fed by a half-unit core copy,
+so rc carries VSG/rc and xmc the rest. A copy of xmc is taken off the PTAT
+copy at the diode node, and the diode carries (a - 2) I(xmt) + 2 VSG/rc.
+
+Trimmed variant: start-up budget at ss_cold and code 0
+------------------------------------------------------
+
+ISNK1X of the constant-gm macro takes 12.8 us to reach 90% after a PD release
+at ss_cold, most of it in the bank's gate filters, so the compensation, the
+DAC and the second bias generator had about 7 us between them against the
+20 us row. The variant spends far less. After a PD release at ss_cold and
+code 0 (pdrelease bench of the variant, hand run of its run folder with the
+inner nodes saved), each node is within 10% of its final step at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Block
+     - Time after release
+   * - VBN and the core current (90%)
+     - start-up and core
+     - 3.8 and 3.9 us
+   * - g, the CTAT cell
+     - compensation
+     - 3.9 us
+   * - VBPT, the trimmed diode
+     - compensation and DAC
+     - 4.2 us
+   * - VCN and VCP of the variant
+     - second bias generator
+     - 4.4 and 4.8 us
+   * - ISNK1X (90%)
+     - bank and its filters
+     - 10.7 us
+
+The compensation has no loop of its own and follows VBN, so the trimmed side
+adds about 0.9 us to the core's start. The second bias generator's VCP branch
+runs from an uncascoded copy on VBPT, as the constant-gm bias generator's does
+from VBP, so VCP of the variant needs no kick of its own. No output peaks
+above its final current at codes 0, 32 and 63 (peak ratio 1.00 at ss_cold).
+
+Trim bits of narrow fingers
+---------------------------
+
+The first DAC drew each bit of 2/1 um PMOS fingers beside the diode's 50/1 um
+fingers. At the same VSG a 2/1 finger carries 1.5 to 2.2 times the current of
+2 um of a 50/1 finger from -40 to 125 C at tt (single-device operating
+points), so the bits weighed about twice their design and their weight moved
+with temperature. From those runs the LSB works out near 2.4% at code 0, over
+the 1.5% allowed. The bits are now fingers of 4/2 um, which carry 0.96 to 1.00
+times what 2 um of a 50/1 finger does over the same range, and the code from
+the DAC's law, 1/(75 + code), was within a code of the best one at every
+corner (trim bench).

@@ -30,7 +30,10 @@ have rows of the project's own in ``signoff/sevmir.toml``. Rows 34 to 41
 come from drawing the bias generator, the bank and the top cell, and from the
 plan's review of that work. Rows 42 to 47 come from a fifth review, held on
 the landed macro with all four leaves drawn. Rows 43 and 47 concern the
-trimmed variant and stay open until it is built.
+trimmed variant. Rows 48 to 55 come from the fourth review, of the plan's
+trimmed variant, and were taken up when the variant was built on
+transistors. Rows 51, 52 and 55 concern its trim register, which is not built
+yet, and stay open with it.
 
 .. list-table::
    :header-rows: 1
@@ -457,8 +460,13 @@ trimmed variant and stay open until it is built.
      - The trimmed variant's search and start-up budgets date from before the
        bank's filters and the current-limited kick.
      - serious
-     - Open, for the trimmed variant.
-     - Not built (``sevmir_trim`` in ``signoff/pending``).
+     - The search powers up at code 32, computes the code from the DAC's law
+       and checks it with its neighbours in one transient, then runs the
+       ends: four runs a seed. The start-up budget at ss_cold and code 0 is
+       in the design notes. VCP of the variant falls 0.6 us after VBPT
+       through its own uncascoded copy, so it has no kick.
+     - ``trim_core``, ``trim_mc`` (trim bench); ``trim_ramp`` and
+       ``trim_release`` at codes 0, 32 and 63, every corner.
    * - 44
      - The filters' resistors double the outputs' current noise, and no
        figure said so.
@@ -491,4 +499,65 @@ trimmed variant and stay open until it is built.
      - minor
      - The datasheet's model section says so. A lag on each output and the
        rejection's pole and zero are left for the trimmed variant's model.
-     - Not built (``sevmir_trim`` in ``signoff/pending``).
+     - Not built (``sevmir_trim_model`` in ``signoff/pending``).
+   * - 48
+     - The compensation first planned cannot run at 1.62 V: a gate-source
+       voltage across a resistor behind a follower and a mirror stacks about
+       1.8 V at ss, -40 C.
+     - serious
+     - A PMOS diode and a resistor in parallel from VDD, fed by a core copy.
+       At ss_cold xmc takes 1.20 V and leaves 0.42 V for the copy below it
+       (design notes). A first cut with a local loop oscillated, and the
+       chosen cell has no loop, so it needs no stability row.
+     - ``trim_core`` and the variant's function bench at ss_cold.
+   * - 49
+     - Feeding the constant-gm bias generator and bank from the trimmed diode
+       breaks the ratio rows, which divide by the untrimmed core current, and
+       leaves the macro dead, since VCP could not fall.
+     - serious
+     - The core, its start-up and bias generator stay on VBP and VCP. The
+       compensation takes NMOS copies from VBN, and ``sevmir_trimbias`` on
+       VBPT makes the bank's cascode gates. The variant's ratio rows are
+       taken against ISNK1X, and its start-up is timed on ISNK1X.
+     - ``trim_ratio``, ``trim_ratio_2x``, ``trim_ratio_half``,
+       ``trim_ratio_3x``, ``trim_ramp`` and ``trim_release``.
+   * - 50
+     - A trim search that steps every code for 200 seeds would not fit CI.
+     - serious
+     - Four runs a seed (row 43), about 7 core-seconds.
+     - CI's user and system time in the README, a measurement and not a gate.
+   * - 51
+     - LOAD had no timing against SCK, so a LOAD on the sixth SCK edge
+       latches a mixed code.
+     - minor
+     - Open: the trim register is not built yet.
+     - Not built (``sevmir_trimreg`` and ``sevmir_trim_logic`` in
+       ``signoff/pending``).
+   * - 52
+     - The trim latch is unknown before RSTN, so the trimmed current can
+       start anywhere in its range.
+     - minor
+     - Open: the trim register is not built yet. The start-up rows run at
+       codes 0, 32 and 63, the ends and middle of that range.
+     - ``trim_ramp`` and ``trim_release`` for the analog part; the register
+       is not built (``sevmir_trimreg``).
+   * - 53
+     - The compensation's error budget lines were the wrong way round: the
+       tt law leaves about -0.4% of curvature at 125 C, while the weighting
+       of a 1/R^2 and a 1/R term moves by about 2% at 125 C.
+     - minor
+     - The trimmed current is held to 38 to 42 uA at both supply and
+       temperature ends of every corner and over 200 seeds. The low-R
+       corners lose about 2.5% at -40 C and the high-R corners at 125 C.
+     - ``trim_core``, ``trim_mc`` and the stretch row at 3%.
+   * - 54
+     - The variant's supply current was not budgeted.
+     - minor
+     - A row of 260 uA at tt, less the outputs. The constant-gm macro keeps
+       its 210 uA.
+     - ``trim_supply``.
+   * - 55
+     - The trim register's timing must carry the specification's 5% derate.
+     - minor
+     - Open: the trim register and its flow are not built yet.
+     - Not built (``sevmir_trim_flow`` in ``signoff/pending``).

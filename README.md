@@ -119,6 +119,36 @@ The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in 
 
 CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run above took 7 min 31 s on 8 cores with 37.4 min of user and 4.2 min of system time, 41.5 core-minutes in all (GNU time around `.ci/run`). Its wall time went to the Python setup, the tests and the layout (11 s), `signoff run` of `sevmir.toml` (6 min 6 s, of which 272 s for the benches and 94 s for the planted faults), `sevmir_blocks.toml` (28 s), `sevmir_core.toml` (12 s) and `sevmir_macro.toml` (32 s). Most of the CPU time is the 1,200 mismatch decks, now about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold). About 138 core-minutes are left for the trimmed variant, whose search is planned at about 1,000 run-equivalents. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
+## Trimmed variant
+
+`sevmir_trim` is for clients that want a fixed current rather than a fixed gm. The constant-gm law moves the core current by +58% from −40 to 125 C at tt, which no trim can remove, so the variant adds to a copy of the core current a current that falls with temperature, in the proportion that cancels the first-order term, and trims the sum at 27 C and 1.8 V with a 6-bit code. Its clients then get a current that is flat over temperature, and so a gm that falls with mobility as it warms. `sevmir` itself is unchanged.
+
+```
+ start-up ─┌──────────┐ VBP, VCP, VCM ┌──────────┐
+           │   core   │◄─────────────►│ bias gen │  (as in sevmir, inner nets here)
+           └──────────┘               └──────────┘
+                │ VBN (NMOS copies)
+                ▼
+           ┌──────────────┐ VBPT ┌──────────────┐ VCN, VCP ┌──────────┐
+           │ sevmir_ztc   │─────►│sevmir_trimbias│────────►│   bank   │──► outputs, VCN, VCP
+           │ CTAT + DAC   │      └──────────────┘          └──────────┘
+           └──────▲───────┘
+             TRIM0 to TRIM5
+```
+
+The core, its start-up and its bias generator stay on VBP and VCP, so loading a code moves nothing in the core. In `sevmir_ztc` a half-unit copy of the core current sinks a node g that is fed from VDD by a PMOS diode (xmc) and a resistor (rc, 80 kOhm of res_high_po) in parallel, so rc carries VSG/rc, which falls about 20% from −40 to 125 C, and the diode carries the rest. A PTAT copy of the core current sinks the VBPT diode node and twice xmc's current is taken off it, so the diode carries (a − 2)·I + 2·VSG/rc with a = 2.29. The cell has no loop of its own. The VBPT diode is a wide-swing cascoded PMOS diode of three 50/1 um fingers, as the bank's units are drawn, with six switched bits of 2^k fingers of 4/2 um in parallel, so each output goes as 1/(75 + code) and the LSB is 1.3% at code 0 and 0.7% at code 63. `sevmir_trimbias` makes the bank's cascode gates from VBPT with three 5 uA branches, half of the constant-gm bias generator's, and these are the variant's VCN and VCP. Its VCP branch runs from an uncascoded copy on VBPT, so it needs no kick of its own, and the start-up's kick is not brought out of `sevmir_startup`. The variant's new blocks are not drawn yet, and every device has the finger geometry that it will have.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS, PD, ISNK1X, ISNK2X, ISNKH, ISRC3X, VCN, VCP | as `sevmir` | in the same order, the outputs trimmed to 40, 80, 20 and 120 uA |
+| TRIM0 to TRIM5 | input, CMOS levels of VDD | trim code, TRIM5 the most significant bit; code 63 gives the least current |
+
+The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5` in `spice/sevmir_trim.spice`. The trim register that will drive TRIM0 to TRIM5 is not built yet, so every bench sets the code itself.
+
+The trim bench (`benches/trim.py`, a command bench) powers the variant up at code 32 at 27 C and 1.8 V, reads ISNK1X, computes the code from the DAC's law, and runs that code and its two neighbours in one transient, keeping the one nearest 40 uA. It then powers up at that code at −40 and at 125 C, each at 1.62 V and stepped to 1.98 V once settled. That is four ngspice runs a corner or seed.
+
+VARIANT_RESULTS
+
 ## Use
 
 The project needs ngspice (45 was used), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with its `venv` module (Debian's `python3-venv`), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -130,18 +160,18 @@ make test        # the measurement tests (pytest, in build/venv)
 
 Both commands first make a virtual environment in `build/venv` with the first `python3` in `PATH` and install the packages of `requirements.txt` into it (`make setup` does only that). `make function` also builds the layout with Magic. Every Python step of the Makefile, of CI and of the sign-off configuration runs in that environment, because a distribution's own Python refuses pip installs. Run `make setup` once before calling `signoff` by hand. `make plots` adds matplotlib (`doc/requirements.txt`) to the same environment, and only `make layout-plot` runs another Python, `$PYTHON_EXE`, which must have KLayout's module.
 
-`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make layout` draws the four leaves and the top cell into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png` and `doc/sevmir_layout.png`, `make signoff` runs every sign-off configuration, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst` and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
+`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make layout` draws the four leaves and the top cell into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png` and `doc/sevmir_layout.png`, `make signoff` runs every sign-off configuration, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst`, `make trim-codes` rewrites `doc/trim_codes.rst` (every trim code of the variant at −40, 27 and 125 C at each corner), and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the top cell and its four blocks |
-| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, `core.sp`, `outputs.sp` and `edges.sp` for the drawn leaves and macro), the model bench (`model.py`), the client loads (`loads.spice`), the top cell's strap loads (`wires.spice`) and the post-processing scripts |
+| `spice/` | the top cell `sevmir` and its four blocks, and the trimmed variant's top cell `sevmir_trim` with its two blocks of its own |
+| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, `core.sp`, `outputs.sp` and `edges.sp` for the drawn leaves and macro), the model bench (`model.py`), the client loads (`loads.spice`), the top cell's strap loads (`wires.spice`), the post-processing scripts, and the trimmed variant's benches (`trim_*.sp`, the static code `trimcode.spice` and the trim search `trim.py`) |
 | `sevmir_meas/` | measurement code: raw-file reader, compliance window and worst pick, settling time, bench figures, the model fit |
 | `tests/` | pytest tests of the measurement code, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`sevmir.toml` for the specification's rows, `sevmir_core.toml`, `sevmir_blocks.toml` and `sevmir_macro.toml` for the drawn cells), their locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`sevmir.toml` for the specification's rows, `sevmir_core.toml`, `sevmir_blocks.toml` and `sevmir_macro.toml` for the drawn cells, `sevmir_trim.toml` for the trimmed variant), their locked limits and the pending list |
 | `model/` | the Verilog-A model |
 | `layout/` | the Magic scripts that draw the leaves (`sevmir_layout.tcl`: start-up and core; `sevmir_macro.tcl`: bias generator, bank and top cell), and the script of the layout plots |
-| `sweeps/` | runs outside CI: the crossings and the finger comparison |
-| `doc/` | datasheet and its plots (`plots.py`), design review, design notes, the crossings table and the layout plot |
+| `sweeps/` | runs outside CI: the crossings, the finger comparison and every trim code of the variant |
+| `doc/` | datasheet and its plots (`plots.py`), design review, design notes, the crossings and trim-code tables and the layout plot |
