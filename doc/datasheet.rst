@@ -447,4 +447,6 @@ outputs then agree with Gear integration within 0.001% (design notes,
 
 What the project has not met or not built is printed by CI from
 ``signoff/pending``: the stretch rows of the supply rejection at 1 and 10 MHz,
-and the trimmed variant.
+and the parts of the trimmed variant that are not built yet, this section of
+the datasheet among them. The README describes the variant as built on
+transistors.

@@ -115,9 +115,9 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the trimmed variant that the specification names as later work. All four configurations end in `SIGNOFF PASS`, and every planted fault was caught in that run. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 20cd82f the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run above took 7 min 31 s on 8 cores with 37.4 min of user and 4.2 min of system time, 41.5 core-minutes in all (GNU time around `.ci/run`). Its wall time went to the Python setup, the tests and the layout (11 s), `signoff run` of `sevmir.toml` (6 min 6 s, of which 272 s for the benches and 94 s for the planted faults), `sevmir_blocks.toml` (28 s), `sevmir_core.toml` (12 s) and `sevmir_macro.toml` (32 s). Most of the CPU time is the 1,200 mismatch decks, now about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold). About 138 core-minutes are left for the trimmed variant, whose search is planned at about 1,000 run-equivalents. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run of commit 20cd82f, with the trimmed variant, took 11 min 43 s on 8 cores with 65.1 min of user and 6.7 min of system time, 71.8 core-minutes in all (GNU time around `.ci/run`), which leaves about 108 core-minutes. Its wall time went to the Python setup, the tests and the layout (11 s), `signoff run` of `sevmir.toml` (6 min 7 s, of which 275 s for the benches and 91 s for the planted faults), `sevmir_blocks.toml` (27 s), `sevmir_core.toml` (12 s), `sevmir_macro.toml` (30 s) and `sevmir_trim.toml` (4 min 17 s, of which 235 s for the benches and 21 s for the planted fault). The four configurations of `sevmir` gave the same figures (`spec/values.csv`) as in the run of 7341791 above. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold), and the 200 seeds of the trim search, about 9 core-seconds each. The run of 7341791, without the variant, took 7 min 31 s with 41.5 core-minutes. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
 ## Trimmed variant
 
@@ -136,7 +136,7 @@ CI's budget is CPU time, at most 180 core-minutes of user and system time on a c
              TRIM0 to TRIM5
 ```
 
-The core, its start-up and its bias generator stay on VBP and VCP, so loading a code moves nothing in the core. In `sevmir_ztc` a half-unit copy of the core current sinks a node g that is fed from VDD by a PMOS diode (xmc) and a resistor (rc, 80 kOhm of res_high_po) in parallel, so rc carries VSG/rc, which falls about 20% from −40 to 125 C, and the diode carries the rest. A PTAT copy of the core current sinks the VBPT diode node and twice xmc's current is taken off it, so the diode carries (a − 2)·I + 2·VSG/rc with a = 2.29. The cell has no loop of its own. The VBPT diode is a wide-swing cascoded PMOS diode of three 50/1 um fingers, as the bank's units are drawn, with six switched bits of 2^k fingers of 4/2 um in parallel, so each output goes as 1/(75 + code) and the LSB is 1.3% at code 0 and 0.7% at code 63. `sevmir_trimbias` makes the bank's cascode gates from VBPT with three 5 uA branches, half of the constant-gm bias generator's, and these are the variant's VCN and VCP. Its VCP branch runs from an uncascoded copy on VBPT, so it needs no kick of its own, and the start-up's kick is not brought out of `sevmir_startup`. The variant's new blocks are not drawn yet, and every device has the finger geometry that it will have.
+The core, its start-up and its bias generator stay on VBP and VCP, so loading a code moves nothing in the core. In `sevmir_ztc` a half-unit copy of the core current sinks a node g that is fed from VDD by a PMOS diode (xmc) and a resistor (rc, 80 kOhm of res_high_po) in parallel, so rc carries VSG/rc, which falls by about a fifth from −40 to 125 C, and the diode carries the rest. A PTAT copy of the core current sinks the VBPT diode node and twice xmc's current is taken off it, so the diode carries (a − 2)·I + 2·VSG/rc with a = 2.29. The cell has no loop of its own. The VBPT diode is a wide-swing cascoded PMOS diode of three 50/1 um fingers, as the bank's units are drawn, with six switched bits of 2^k fingers of 4/2 um in parallel, so each output goes as 1/(75 + code) and the LSB is 1.3% at code 0 and 0.7% at code 63. `sevmir_trimbias` makes the bank's cascode gates from VBPT with three 5 uA branches, half of the constant-gm bias generator's, and these are the variant's VCN and VCP. Its VCP branch runs from an uncascoded copy on VBPT, so it needs no kick of its own, and the start-up's kick is not brought out of `sevmir_startup`. The variant's new blocks are not drawn yet, and every device has the finger geometry that it will have.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -147,7 +147,40 @@ The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRI
 
 The trim bench (`benches/trim.py`, a command bench) powers the variant up at code 32 at 27 C and 1.8 V, reads ISNK1X, computes the code from the DAC's law, and runs that code and its two neighbours in one transient, keeping the one nearest 40 uA. It then powers up at that code at −40 and at 125 C, each at 1.62 V and stepped to 1.98 V once settled. That is four ngspice runs a corner or seed.
 
-VARIANT_RESULTS
+The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit 20cd82f on 2026-12-25, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
+
+| Row | Limit | tt | Worst | At |
+|---|---|---|---|---|
+| ISNK1X after the trim, farthest from 40 uA of 27 C and both supply and temperature ends (`trim_core`) | 38 to 42 uA | 39.42 uA | 38.90 uA | ss_hot, −40 C, 1.62 V |
+| the same over 200 mismatch seeds at the tt process (`trim_mc`) | 38 to 42 uA | | 39.04 uA | seed 133 |
+| the same within 3% (`trim_core_stretch`, stretch) | 38.8 to 41.2 uA | 39.42 uA | 38.90 uA | ss_hot |
+| codes to spare at the nearer end of the DAC (`trim_range`) | ≥ 2 | 25 | 7 | ff_cold |
+| ISNK1X at 27 C after the trim against 40 uA (`trim_step`) | ±0.75% | −0.25% | 0.33% | ss_cold |
+| LSB at the trimmed code (`trim_lsb`) | ≤ 1.5% | 0.99% | 1.16% | ss_cold |
+| ISNK2X, ISNKH and ISRC3X against ISNK1X on their loads, code 32 (`trim_ratio`) | ±3% | −0.40% | −0.53% | ss_cold |
+| ISNK2X against ISNK1X, 0.45 V to VDD (`trim_ratio_2x`) | ±3% | 0.34% | 0.61% | ff_cold |
+| ISNKH against ISNK1X, 0.45 V to VDD (`trim_ratio_half`) | ±3% | 0.34% | 0.61% | ff_cold |
+| ISRC3X against ISNK1X, 0 V to VDD − 0.45 V (`trim_ratio_3x`) | ±3% | −0.46% | −0.55% | ss_cold |
+| ISNK1X within 90% after a 10 us ramp crosses 1.62 V, codes 0, 32 and 63 (`trim_ramp`) | ≤ 20 us | 6.96 us | 9.31 us | ss_cold, code 0 |
+| ISNK1X within 90% after PD release, codes 0, 32 and 63 (`trim_release`) | ≤ 20 us | 7.88 us | 10.66 us | ss_cold, code 0 |
+| largest output's peak over its final current, ramp and release (`trim_ramp_peak`, `trim_release_peak`) | ≤ 2 | 1.00 | 1.00 | every corner and code |
+| supply current less the outputs, code 32, tt only (`trim_supply`) | ≤ 260 uA | 237.7 uA | | |
+| drift of any output before the function bench's reading (`trim_function_settled`) | ≤ 0.02% | 2.9e−6% | 1.2e−5% | ss_cold |
+| drift of ISNK1X before any of the search's readings (`trim_settled`) | ≤ 0.02% | 8.7e−6% | 2.2e−5% | ff_cold |
+
+The search's code and where each corner's worst deviation falls (trim bench, the same CI run):
+
+| Corner | Code | ISNK1X at 27 C, 1.8 V | LSB | Worst deviation | At |
+|---|---|---|---|---|---|
+| tt | 25 | 39.90 uA | 0.99% | −1.45% | 125 C, 1.62 V |
+| ss_cold | 12 | 40.13 uA | 1.16% | −2.27% | 125 C, 1.62 V |
+| ff_hot | 45 | 39.98 uA | 0.81% | −2.53% | −40 C, 1.62 V |
+| ss_hot | 51 | 40.00 uA | 0.80% | −2.76% | −40 C, 1.62 V |
+| ff_cold | 7 | 39.95 uA | 1.16% | −2.61% | 125 C, 1.62 V |
+
+The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. Over the 200 seeds at tt the code ranged from 15 to 32 (mean 24.6, σ 3.1 codes) and the worst deviation from −0.57 to −2.41% (mean −1.40%, σ 0.37%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the CI run's netlist). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
+
+The trim register, its testbench and flow, the mixed-signal load bench, the variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
 
 ## Use
 
