@@ -15,7 +15,7 @@ MODEL = build/model/sevmir.osdi
 # in a copy of the project. We call modules with python -m, which works in the copy too.
 PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: setup test layout layout-plot model plots function bench signoff lock ci crossings fingers trim-codes
+.PHONY: setup test layout layout-plot model cosim plots function bench signoff lock ci crossings fingers trim-codes flow
 
 # Python packages of the measurement scripts, in a virtual environment of the build folder
 # A distribution's own python3 refuses pip installs (PEP 668), which is why we make build/venv.
@@ -48,6 +48,13 @@ $(MODEL): model/sevmir.va
 	openvaf model/sevmir.va -o $@
 
 model: $(MODEL)
+
+# the trim register for the mixed-signal bench, loaded by d_cosim from build/logic
+build/logic/trimreg_cosim.vvp: benches/trimreg_cosim.sv rtl/sevmir_trimreg.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s trimreg_cosim -o $@ benches/trimreg_cosim.sv rtl/sevmir_trimreg.sv
+
+cosim: build/logic/trimreg_cosim.vvp
 
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_layout.py
@@ -84,6 +91,10 @@ crossings: $(SETUP)
 
 trim-codes: $(SETUP) $(LAYOUT)
 	$(PYTHON) sweeps/trimcodes.py
+
+# the trim register through the OpenROAD flow on sky130hd, into build/flow/
+flow: $(SETUP)
+	$(PYTHON) flow/run_flow.py
 
 fingers:
 	signoff sim sweeps/fingers.toml fingers --corner tt --samples 200 --at vdd=1.62 --at temp=-40

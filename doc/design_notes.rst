@@ -483,3 +483,25 @@ the 1.5% allowed. The bits are now fingers of 4/2 um, which carry 0.96 to 1.00
 times what 2 um of a 50/1 finger does over the same range, and the code from
 the DAC's law, 1/(75 + code), was within a code of the best one at every
 corner (trim bench).
+
+Trim register in ngspice: a missing file that runs on
+-----------------------------------------------------
+
+The trim load bench runs the register's RTL in Icarus inside ngspice through
+``d_cosim``. Given the compiled file without its ``.vvp`` extension, as
+ngspice's own examples do, ngspice-45 here printed "Unable to open input file"
+and a port-count mismatch as warnings, then ran on with every register output
+at 0 and exited 0. The deck now names the file in full, and the bench's post
+script checks that the code on the bridges at each reading is exactly the one
+loaded, so a register that never ran fails. With the default output delay,
+``d_cosim`` also scheduled the reset code before the first time step and
+warned of an impossible delay, so its outputs carry a delay of 10 ns.
+
+Trim register flow run at every corner at once
+----------------------------------------------
+
+The flow bench has no corners of its own, but signoff ran it once for each of
+the five analog corners in parallel, and the five flows cleared ``build/flow``
+under each other, so four of them failed. The script now takes a lock on
+``build/flow/flow.lock``, so the runs take turns, and the flow's rows run at tt
+only, with their reason, so the flow runs once in CI.

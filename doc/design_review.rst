@@ -32,8 +32,7 @@ plan's review of that work. Rows 42 to 47 come from a fifth review, held on
 the landed macro with all four leaves drawn. Rows 43 and 47 concern the
 trimmed variant. Rows 48 to 55 come from the fourth review, of the plan's
 trimmed variant, and were taken up when the variant was built on
-transistors. Rows 51, 52 and 55 concern its trim register, which is not built
-yet, and stay open with it.
+transistors and then with its trim register.
 
 .. list-table::
    :header-rows: 1
@@ -530,17 +529,22 @@ yet, and stay open with it.
      - LOAD had no timing against SCK, so a LOAD on the sixth SCK edge
        latches a mixed code.
      - minor
-     - Open: the trim register is not built yet.
-     - Not built (``sevmir_trimreg`` and ``sevmir_trim_logic`` in
-       ``signoff/pending``).
+     - LOAD rises at least one SCK period after the last SCK edge (README).
+       The flow times the path from the shift register into the latch over
+       one SCK period, and the testbench checks a LOAD after three of six
+       bits against its defined result.
+     - ``logic_failures`` and ``logic_checks``; ``trimreg_setup_slow`` and
+       ``trimreg_hold_fast``.
    * - 52
      - The trim latch is unknown before RSTN, so the trimmed current can
        start anywhere in its range.
      - minor
-     - Open: the trim register is not built yet. The start-up rows run at
-       codes 0, 32 and 63, the ends and middle of that range.
-     - ``trim_ramp`` and ``trim_release`` for the analog part; the register
-       is not built (``sevmir_trimreg``).
+     - RSTN is held low through power-up (README) and sets the latch to code
+       32 at once. The start-up rows run at codes 0, 32 and 63, the ends and
+       middle of the range.
+     - ``logic_failures`` (reset with every output checked for X and Z);
+       ``trim_load_mid``, which holds RSTN low through the ramp;
+       ``trim_ramp`` and ``trim_release``.
    * - 53
      - The compensation's error budget lines were the wrong way round: the
        tt law leaves about -0.4% of curvature at 125 C, while the weighting
@@ -559,5 +563,7 @@ yet, and stay open with it.
    * - 55
      - The trim register's timing must carry the specification's 5% derate.
      - minor
-     - Open: the trim register and its flow are not built yet.
-     - Not built (``sevmir_trim_flow`` in ``signoff/pending``).
+     - The flow bench times the routed register at sky130hd's slow and fast
+       corners with the cells derated by 5% both ways.
+     - ``trimreg_setup_slow``, ``trimreg_hold_slow``, ``trimreg_setup_fast``
+       and ``trimreg_hold_fast``.

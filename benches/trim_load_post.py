@@ -1,0 +1,71 @@
+"""Figures of the trim load bench: ISNK1X after each code loaded through the trim register."""
+
+import os
+import sys
+from pathlib import Path
+
+# One BLAS thread: numpy's start-up on every core costs more than this whole script.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sevmir_meas import rawfile, settle  # noqa: E402
+
+# the deck's readings, each at the end of its code's slot
+CODES = (0, 32, 63)
+READINGS = (60e-6, 85e-6, 110e-6)
+WIDTH = 6
+LEVEL_TOLERANCE = 0.01
+
+
+def fail(message):
+    print(f"trim load: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def loaded_code(plot, time, when):
+    """The code on the register's bridges at a reading, or None where a bit is not a clean 0 or 1."""
+    code = 0
+    for bit in range(WIDTH):
+        level = float(np.interp(when, time, plot.vector(f"v(l{bit})").real))
+        if min(abs(level), abs(level - 1)) > LEVEL_TOLERANCE:
+            return None
+        code += round(level) << bit
+    return code
+
+
+def main():
+    try:
+        plot = rawfile.read_one(Path(os.environ["SIGNOFF_DIR"]) / "trim_load.raw")
+    except rawfile.RawFileError as error:
+        fail(error)
+    time = plot.vector("time").real
+    current = plot.vector("i(vp1)").real
+    static = plot.vector("i(vr1)").real
+    if time[-1] < READINGS[-1] * (1 - 1e-6):
+        fail(f"the run ends at {time[-1] * 1e6:.4g} us")
+
+    # A register that never ran leaves the bridges at their start, so each code is checked.
+    values, drifts = [], []
+    for code, reading in zip(CODES, READINGS):
+        seen = loaded_code(plot, time, reading)
+        if seen != code:
+            fail(f"code {code} expected at {reading * 1e6:g} us, the register gives {seen}")
+        held = time <= reading * (1 + 1e-9)
+        values.append(float(np.interp(reading, time, current)))
+        drifts.append(settle.drift_pct(time[held], current[held]))
+    low, mid, high = values
+    reference = float(np.interp(READINGS[1], time, static))
+
+    print(f"i_code0_ua = {low * 1e6:.6g}")
+    print(f"i_code32_ua = {mid * 1e6:.6g}")
+    print(f"i_code63_ua = {high * 1e6:.6g}")
+    print(f"i_static32_ua = {reference * 1e6:.6g}")
+    print(f"err_mid_pct = {(mid / reference - 1) * 100:.6g}")
+    print(f"order_ua = {min(low - mid, mid - high) * 1e6:.6g}")
+    print(f"drift_pct = {max(drifts):.6g}")
+
+
+if __name__ == "__main__":
+    main()
