@@ -115,9 +115,9 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 20cd82f the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the two supply rejection stretch rows, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of c4fce3f the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run of commit 20cd82f, with the trimmed variant, took 11 min 43 s on 8 cores with 65.1 min of user and 6.7 min of system time, 71.8 core-minutes in all (GNU time around `.ci/run`), which leaves about 108 core-minutes. Its wall time went to the Python setup, the tests and the layout (11 s), `signoff run` of `sevmir.toml` (6 min 7 s, of which 275 s for the benches and 91 s for the planted faults), `sevmir_blocks.toml` (27 s), `sevmir_core.toml` (12 s), `sevmir_macro.toml` (30 s) and `sevmir_trim.toml` (4 min 17 s, of which 235 s for the benches and 21 s for the planted fault). The four configurations of `sevmir` gave the same figures (`spec/values.csv`) as in the run of 7341791 above. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold), and the 200 seeds of the trim search, about 9 core-seconds each. The run of 7341791, without the variant, took 7 min 31 s with 41.5 core-minutes. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run of commit c4fce3f, with the trimmed variant and its trim register, took 12 min 56 s on 8 cores with 68.1 min of user and 7.0 min of system time, 75.1 core-minutes in all (GNU time around `.ci/run`), which leaves about 105 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (12 s), `signoff run` of `sevmir.toml` (6 min 9 s, of which 278 s for the benches and 91 s for the planted faults), `sevmir_blocks.toml` (28 s), `sevmir_core.toml` (12 s), `sevmir_macro.toml` (32 s) and `sevmir_trim.toml` (5 min 23 s, of which 293 s for the benches and 30 s for the planted faults). The four configurations of `sevmir` gave the same figures (`spec/values.csv`) as in the run of 7341791 above, and the variant's rows of the run of 20cd82f came out the same too. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold), and the 200 seeds of the trim search, about 9 core-seconds each. The run of 7341791, without the variant, took 7 min 31 s with 41.5 core-minutes. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
 ## Trimmed variant
 
@@ -143,11 +143,11 @@ The core, its start-up and its bias generator stay on VBP and VCP, so loading a 
 | VDD, VSS, PD, ISNK1X, ISNK2X, ISNKH, ISRC3X, VCN, VCP | as `sevmir` | in the same order, the outputs trimmed to 40, 80, 20 and 120 uA |
 | TRIM0 to TRIM5 | input, CMOS levels of VDD | trim code, TRIM5 the most significant bit; code 63 gives the least current |
 
-The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5` in `spice/sevmir_trim.spice`. The trim register that will drive TRIM0 to TRIM5 is not built yet, so every bench sets the code itself.
+The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5` in `spice/sevmir_trim.spice`. Its benches set the code as static levels, except the trim load bench, which loads it through the trim register below.
 
 The trim bench (`benches/trim.py`, a command bench) powers the variant up at code 32 at 27 C and 1.8 V, reads ISNK1X, computes the code from the DAC's law, and runs that code and its two neighbours in one transient, keeping the one nearest 40 uA. It then powers up at that code at −40 and at 125 C, each at 1.62 V and stepped to 1.98 V once settled. That is four ngspice runs a corner or seed.
 
-The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit 20cd82f on 2026-12-25, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
+The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit 20cd82f on 2026-12-25 (the run of c4fce3f gave the same), with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
 
 | Row | Limit | tt | Worst | At |
 |---|---|---|---|---|
@@ -180,11 +180,42 @@ The search's code and where each corner's worst deviation falls (trim bench, the
 
 The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. Over the 200 seeds at tt the code ranged from 15 to 32 (mean 24.6, σ 3.1 codes) and the worst deviation from −0.57 to −2.41% (mean −1.40%, σ 0.37%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the CI run's netlist). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
 
-The trim register, its testbench and flow, the mixed-signal load bench, the variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
+The variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
+
+### Trim register
+
+In a product the code comes from `sevmir_trimreg` (`rtl/sevmir_trimreg.sv`), a 6-bit serial register placed beside the macro and hardened with sky130hd standard cells. A shift register takes SDI on each rising edge of SCK, most significant bit first, and a rising edge of LOAD copies it into the trim latch that drives TRIM0 to TRIM5. The latch holds its code while the next one is shifted in, so the DAC sees one step per load. The register runs on the macro's VDD, so its outputs drive TRIM0 to TRIM5 directly.
+
+| Port | Direction | Function |
+|---|---|---|
+| SCK | input | shift clock, idle low, at most 10 MHz |
+| SDI | input | trim data, most significant bit first, sampled on the rising edge of SCK; it may change up to 20 ns after SCK falls |
+| LOAD | input | a rising edge, at least one SCK period after the last SCK edge, copies the shift register into the trim latch |
+| RSTN | input | low sets both registers to code 32 at once; it must be held low through power-up, since the latch holds no known code before it |
+| TRIM[5:0] | output | trim code to TRIM0 to TRIM5 of `sevmir_trim` |
+
+Three benches of `signoff/sevmir_trim.toml` carry the register, and their figures come from `.ci/run` on a clean clone of commit c4fce3f on 2026-12-25. The `logic` bench runs a self-checking Icarus testbench (`benches/trimreg_tb.sv`): reset with every output checked for unknown levels, codes 0, 32 and 63 and a walking one, a shift with no LOAD, a LOAD after three of six bits, and a reset while running. It made 42 checks with no failure, and the planted fault `trimreg_load_falling` (the latch on the falling edge of LOAD) failed it. The `flow` bench (`flow/run_flow.py`, `make flow`) hardens the register with the stock OpenROAD flow on sky130hd in a 50 × 50 um die and times the routed result at each Liberty corner with a 5% cell derate both ways. The trim load bench (`benches/trim_load.sp`) runs the same RTL in Icarus inside ngspice through `d_cosim` against the variant's transistors. It holds RSTN low through the 10 us ramp and loads codes 0, 32 and 63 through SCK, SDI and LOAD at 10 MHz, with a second macro held at code 32 as levels beside it.
+
+| Figure (`flow` bench) | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| worst setup and recovery slack | 29.81 ns | 29.88 ns |
+| worst hold and removal slack | 0.62 ns | 0.20 ns |
+
+The routed register has 44 cells (12 flip-flops, 16 tap cells, 8 clock buffers and 8 port buffers) in 493 um² of cell area, with no routing DRC or antenna violation. The flow takes about a minute of CPU time.
+
+| Corner | ISNK1X, code 0 loaded | code 32 loaded | code 63 loaded | code 32 against static levels |
+|---|---|---|---|---|
+| tt | 53.06 uA | 37.32 uA | 29.03 uA | +0.00001% |
+| ss_cold | 46.95 uA | 32.52 uA | 25.11 uA | +0.0001% |
+| ff_hot | 64.25 uA | 45.25 uA | 35.13 uA | −0.000005% |
+| ss_hot | 68.37 uA | 47.63 uA | 36.76 uA | −0.000005% |
+| ff_cold | 43.97 uA | 31.02 uA | 24.18 uA | +0.0002% |
+
+The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.8 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 9 core-seconds a corner and the flow about a minute of CPU time (the flow bench's own figure, 61.9 s in that run).
 
 ## Use
 
-The project needs ngspice (45 was used), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Python 3 with its `venv` module (Debian's `python3-venv`), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice (45 was used, with its XSPICE code models and the `ivlng` interface to Icarus), OpenVAF (the model), Magic, Netgen and KLayout (the layout, its DRC, LVS and extraction), Icarus Verilog built with its `libvvp` library (the trim register's testbench and `d_cosim`), Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (the trim register's flow), Python 3 with its `venv` module (Debian's `python3-venv`), GNU make, and `signoff`, the sign-off tool of this design flow, which judges the benches against the specification's limits and runs DRC, LVS and extraction on the drawn cells. The SKY130 PDK must be under `$PDK_ROOT` (sky130A). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ```
 make function    # the function bench at tt, on the four drawn leaves
@@ -193,18 +224,20 @@ make test        # the measurement tests (pytest, in build/venv)
 
 Both commands first make a virtual environment in `build/venv` with the first `python3` in `PATH` and install the packages of `requirements.txt` into it (`make setup` does only that). `make function` also builds the layout with Magic. Every Python step of the Makefile, of CI and of the sign-off configuration runs in that environment, because a distribution's own Python refuses pip installs. Run `make setup` once before calling `signoff` by hand. `make plots` adds matplotlib (`doc/requirements.txt`) to the same environment, and only `make layout-plot` runs another Python, `$PYTHON_EXE`, which must have KLayout's module.
 
-`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make layout` draws the four leaves and the top cell into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png` and `doc/sevmir_layout.png`, `make signoff` runs every sign-off configuration, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst`, `make trim-codes` rewrites `doc/trim_codes.rst` (every trim code of the variant at −40, 27 and 125 C at each corner), and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
+`make bench BENCH=ratio CORNER=ss_hot` runs any one bench at one corner, `make model` compiles the Verilog-A model into `build/model/`, `make cosim` compiles the trim register for `d_cosim` into `build/logic/`, `make flow` hardens it with the OpenROAD flow into `build/flow/`, `make layout` draws the four leaves and the top cell into `build/layout/`, `make layout-plot` redraws `doc/sevmir_core_layout.png` and `doc/sevmir_layout.png`, `make signoff` runs every sign-off configuration, `make plots` redraws the datasheet's plots and its table of characteristics from the last `make signoff`, and `make ci` runs what CI runs (`.ci/run`). Outside CI, `make crossings` rewrites `doc/crossings.rst`, `make trim-codes` rewrites `doc/trim_codes.rst` (every trim code of the variant at −40, 27 and 125 C at each corner), and `make fingers` compares the mismatch of an `nf=8` PMOS unit with repeated fingers and a wide device (figures in `doc/design_notes.rst`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the top cell `sevmir` and its four blocks, and the trimmed variant's top cell `sevmir_trim` with its two blocks of its own |
-| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, `core.sp`, `outputs.sp` and `edges.sp` for the drawn leaves and macro), the model bench (`model.py`), the client loads (`loads.spice`), the top cell's strap loads (`wires.spice`), the post-processing scripts, and the trimmed variant's benches (`trim_*.sp`, the static code `trimcode.spice` and the trim search `trim.py`) |
+| `benches/` | ngspice testbenches (one per bench of `signoff/sevmir.toml`, `core.sp`, `outputs.sp` and `edges.sp` for the drawn leaves and macro), the model bench (`model.py`), the client loads (`loads.spice`), the top cell's strap loads (`wires.spice`), the post-processing scripts, and the trimmed variant's benches (`trim_*.sp`, the static code `trimcode.spice`, the trim search `trim.py`, the trim register's testbench `trimreg_tb.sv` with `logic.sh`, and its wrapper for `d_cosim`) |
 | `sevmir_meas/` | measurement code: raw-file reader, compliance window and worst pick, settling time, bench figures, the model fit |
 | `tests/` | pytest tests of the measurement code, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`sevmir.toml` for the specification's rows, `sevmir_core.toml`, `sevmir_blocks.toml` and `sevmir_macro.toml` for the drawn cells, `sevmir_trim.toml` for the trimmed variant), their locked limits and the pending list |
 | `model/` | the Verilog-A model |
+| `rtl/` | the trim register in SystemVerilog |
+| `flow/` | the trim register's OpenROAD flow on sky130hd (design configuration, constraints and the script of the flow bench) |
 | `layout/` | the Magic scripts that draw the leaves (`sevmir_layout.tcl`: start-up and core; `sevmir_macro.tcl`: bias generator, bank and top cell), and the script of the layout plots |
 | `sweeps/` | runs outside CI: the crossings, the finger comparison and every trim code of the variant |
 | `doc/` | datasheet and its plots (`plots.py`), design review, design notes, the crossings and trim-code tables and the layout plot |
