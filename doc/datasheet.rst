@@ -201,10 +201,11 @@ bank's wiring to VDD.
    leaves).
 
 From 1 kHz to 1 MHz ISNK1X carries 15.4 nA rms and ISRC3X 38.9 nA rms at
-tt, and 22.2 and 59.9 nA rms at worst (ss_hot). About half of that comes from
-the gate filters' resistors, whose thermal noise reaches the output gates
-below the filters' corners of some tens of kilohertz. With those resistors
-noiseless, ISRC3X would carry 15.8 nA rms at tt (design notes). The
+tt, and 22.2 and 59.9 nA rms at worst (ss_hot). Most of it comes from the
+gate filters' resistors, whose thermal noise reaches the output gates below
+the filters' corners of some tens of kilohertz. With those resistors made
+noiseless, ISRC3X would carry 15.8 nA rms at tt and ISNK1X 9.7 nA rms (design
+notes). The
 resistors, their capacitors and the rejection trade against each other. A
 smaller resistor alone lowers the noise but raises the filter's corner and
 loses rejection at 1 MHz, and a smaller resistor with a larger capacitor

@@ -523,7 +523,7 @@ transistors and then with its trim register.
    * - 50
      - A trim search that steps every code for 200 seeds would not fit CI.
      - serious
-     - Four runs a seed (row 43), about 7 core-seconds.
+     - Four runs a seed (row 43), about 9 core-seconds.
      - CI's user and system time in the README, a measurement and not a gate.
    * - 51
      - LOAD had no timing against SCK, so a LOAD on the sixth SCK edge
