@@ -15,7 +15,7 @@ MODEL = build/model/sevmir.osdi
 # in a copy of the project. We call modules with python -m, which works in the copy too.
 PIP = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: setup test layout layout-plot model cosim plots function bench signoff lock ci crossings fingers trim-codes flow
+.PHONY: setup test layout layout-plot model cosim plots function bench signoff lock ci crossings fingers trim-codes flow rejection
 
 # Python packages of the measurement scripts, in a virtual environment of the build folder
 # A distribution's own python3 refuses pip installs (PEP 668), which is why we make build/venv.
@@ -91,6 +91,9 @@ crossings: $(SETUP)
 
 trim-codes: $(SETUP) $(LAYOUT)
 	$(PYTHON) sweeps/trimcodes.py
+
+rejection: $(SETUP) $(LAYOUT)
+	$(PYTHON) sweeps/rejection.py
 
 # the trim register through the OpenROAD flow on sky130hd, into build/flow/
 flow: $(SETUP)

@@ -329,6 +329,28 @@ ss_cold on the extracted leaves (``signoff sim``), ISRC3X's figure first.
    filter's capacitor became twelve 8/7.3 um fingers in a row under the
    other capacitors. The rejection came to 3.75 and 8.44 %/V (ISNK1X 3.39 %/V
    at 1 MHz), and the bank grew from 25,497 to 26,003 um2.
+5. NMOS capacitors to VSS on pr (six 4/2.5 um fingers) and on ps1 to ps3
+   (three 1/1 um fingers each) draw out the current that VDD pushes through
+   the cascodes' drain junctions and overlap. They stand in a row under the
+   clamp's tap strip, and their lines climb to the cascode row over the VSS
+   dummy column at the right edge. The rejection came to 3.70 and 2.40 %/V
+   (ISNK1X 2.55 %/V at 1 MHz). Routed between the sink columns, the same
+   lines put 2 to 3 fF each on vbbf and ISNK1X rose to 4.00 %/V instead.
+6. The upper VSS bus was cut back to start right of the capacitor well, and
+   a VDD plate of metal1 was laid over the capacitors' gates under the VCN
+   stub. The rejection came to 2.76 and 1.69 %/V (ISNK1X 2.54 %/V at
+   1 MHz), and the bank's outline did not change.
+
+The capacitors' finger counts were set on the extracted bank at all five
+corners. We judged pr's by the bank's own share, read with the bank's gate
+inputs held on VDD (VBP and VCP) and on their DC level (VCN), because the
+core's share on VBN is left to the core. Six fingers bring that share of
+ISNK1X to 0.07 %/V or less at every corner (five leave 0.18 %/V at ss_cold).
+For ps1 to ps3, two or four fingers raise the worst 10 MHz figure to about
+3 %/V, at ss_cold and ff_cold respectively. The ISRC3X term still left at
+1 MHz (1.32 %/V of the bank's own share at ss_cold) comes mostly from the
+2.8 fF still between vbpf and VSS, about two thirds of it along the mirror
+row's gate line.
 
 VDD drop between mirror sources
 -------------------------------
@@ -505,3 +527,38 @@ the five analog corners in parallel, and the five flows cleared ``build/flow``
 under each other, so four of them failed. The script now takes a lock on
 ``build/flow/flow.lock``, so the runs take turns, and the flow's rows run at tt
 only, with their reason, so the flow runs once in CI.
+
+Supply rejection at the stretch rows: cancelling the cascode drains' injection
+-------------------------------------------------------------------------------
+
+At 1 MHz the outputs carried the core's own current ripple, which the two
+cascode drains that cross between the core's NMOS and PMOS sides inject
+through their junctions and overlaps (M2's cascodes on VBP, M4c on VBN), and
+the self-bias loop gains. Decoupling cannot stop an injected current, so a
+small capacitor that injects the opposite current was added in each place:
+fingers of 2/3 um PMOS from vd2 to VDD in the core, in the free strip beside
+its PMOS rows, and the bank's capacitors on pr and ps1 to ps3 (item 5 of the
+note before). Each is drawn in fingers, so that its size was set on the
+extracted leaves. Every attempt below was run with the psrr bench at the five
+corners on the four extracted leaves (``signoff sim``), as tt, ss_cold,
+ff_hot, ss_hot and ff_cold, the worst output at 1 MHz in %/V.
+
+1. Before any capacitor: 2.71, 3.75, 2.52, 2.13, 3.17 (10 MHz 4.97 to 8.44).
+2. The core's capacitor alone, with 14, 15 and 16 fingers: ISNK1X at ff_hot,
+   the worst corner for the sinks, read 0.82, 0.73 and 0.87.
+3. The bank's capacitors and the VDD plate alone (items 5 and 6): 1.91,
+   2.76, 1.89, 1.50, 2.18, and 0.80 to 1.69 at 10 MHz.
+4. Both, with 10 to 25 fingers in the core. With 10 the sinks read 0.08 to
+   0.81 and ISRC3X 0.75 to 1.61. More fingers lower ISRC3X and raise the sinks,
+   and the corners cross at different sizes: the worst output read 1.61,
+   1.38, 1.27, 1.22, 1.44, 2.58 and 3.74 with 10, 12, 13, 14, 15, 20 and 25
+   fingers. Fourteen were kept: 0.78, 1.15, 1.10, 0.52, 1.22, worst at
+   ff_cold on the sinks and at ss_cold on ISRC3X, and 0.71 to 1.89 at 10 MHz.
+
+The 10 MHz stretch row of 6 %/V is now met at every corner. The 1 MHz stretch
+row of 0.6 %/V is not, after these three attempts. What remains on ISRC3X at
+ss_cold is its own DC term (0.60 %/V, since VCP does not track VDD) and the
+2.8 fF still between vbpf and VSS, and the sinks' residue changes sign
+between the corners, so one capacitor size cannot null them all. Making VCP
+track VDD, or giving ISRC3X's units more VSD, is the next step, and it changes
+the drawn bias generator.

@@ -32,7 +32,8 @@ plan's review of that work. Rows 42 to 47 come from a fifth review, held on
 the landed macro with all four leaves drawn. Rows 43 and 47 concern the
 trimmed variant. Rows 48 to 55 come from the fourth review, of the plan's
 trimmed variant, and were taken up when the variant was built on
-transistors and then with its trim register.
+transistors and then with its trim register. Row 56 comes from a trace of the
+supply rejection's path on the landed macro.
 
 .. list-table::
    :header-rows: 1
@@ -567,3 +568,17 @@ transistors and then with its trim register.
        corners with the cells derated by 5% both ways.
      - ``trimreg_setup_slow``, ``trimreg_hold_slow``, ``trimreg_setup_fast``
        and ``trimreg_hold_fast``.
+   * - 56
+     - The rejection's stretch rows were missed (2.1 to 3.75 %/V at 1 MHz,
+       8.4 %/V at 10 MHz at ss_cold), because the core's two crossing
+       cascode drains inject a current that the self-bias loop gains, and
+       the bank's reference and ISRC3X cascodes do the same.
+     - minor
+     - Cancelling capacitors: 14 fingers of 2/3 um PMOS from vd2 to VDD in the
+       core, NMOS fingers on pr (6 of 4/2.5 um) and on ps1 to ps3 (3 of 1/1 um
+       each) in the bank, and a VDD plate over the bank's filter capacitors.
+       The 10 MHz stretch row is met. The 1 MHz one stays pending after three
+       attempts (design notes), at 1.22 %/V at worst.
+     - ``psrr_dc``, ``psrr_1mhz`` and ``psrr_10mhz`` and their stretch rows;
+       ``make rejection`` (33 crossings and 30 seeds at ss_cold, outside CI,
+       ``doc/rejection_spread.rst``).

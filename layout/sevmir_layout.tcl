@@ -277,6 +277,24 @@ foreach {net y} {p3 147 p4 155} { hbus $net $y [expr {$X0 - 27}] [expr {$X0 + 27
 sbus VDD 182 [expr {$X0 - 33.1}] [expr {$X0 + 33.1}]
 lassign [prow $y1 VBP p3 VDD p4 VDD] m3x m4x
 
+# --- supply cancelling capacitor: pfet 2/3 fingers, vd2 to VDD -----------------------------
+# A column in the free strip between the n-tap ring and the rows' left dummies. Each finger's
+# strips join the ring's metal1 under the finger, and its gate runs right to a vd2 strap that
+# metal3 brings up from the cascodes' vd2 bus. The finger count sets the size, and the strip
+# has room for 32.
+set ncap 14
+set xcap 3.5
+for {set k 0} {$k < $ncap} {incr k} {
+    fet pfet 2 3 $xcap [expr {89.18 + 3.2 * $k}]
+    r m1 1.0 {$G(bot) - 0.3} {$G(xr) + 0.115} {$G(bot) + 0.25}
+    r m1 {$G(x) + $G(gw) - 0.2} $G(g1) 6.5 $G(g2)
+}
+r m1 6.1 87.4 6.5 $G(g2)
+foreach y {59 87.6} { v2 6.3 $y }
+v1 6.3 87.6
+r m3 5.8 58.5 6.8 88.1
+r m2 6.1 58.5 {$X0 - 24.9} 59.5
+
 # --- clamps ---------------------------------------------------------------------------------
 # xmpdp, VBP to VDD: source on the mirror row's VDD bus, drain down to metal3 and over to VBP
 fet pfet 2 0.15 [expr {$X0 + 29.5}] 182.18

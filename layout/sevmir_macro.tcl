@@ -323,7 +323,10 @@ foreach {net x} [list pr [expr {$XM - 24}] ps1 [expr {$XM - 12}] ps2 [expr {$XM 
 set XN 80.0
 ring psd 0 -41.6 109.6 84.3 {b r l}
 sbus VSS 17.5 16.73 109.6
-sbus VSS 52.5 0 109.6
+# The upper VSS bus starts right of the capacitor well, because across the well it coupled
+# vbpf's gates and riser to VSS and moved ISRC3X with VDD.
+hbus VSS 52.5 51.0 109.6
+v1 109.3 52.5
 foreach {net y} {VBB 57.5 ISNK1X 62.5 ISNK2X 67.5 ISNKH 72.5} {
     hbus $net $y 52.3 [expr {$net eq "VBB" ? 108.5 : 110}]
 }
@@ -409,6 +412,10 @@ foreach {x1 x2 y} {6.0 25.07 81.2 7.5 40.75 81.9 25.07 54.3 27.3} {
 # the capacitor well's ring to the PMOS rows' ring, across the p-tap ring's top side, which
 # has no metal1
 r m1 16.98 83.0 17.48 86.4
+# VDD plate over the capacitors' gates
+# It keeps the VCN stub (y = 60) off vbpf and vcpf, which follow VDD. Unshielded, the stub put
+# 5 fF on them.
+r m1 1.2 31.0 48.94 79.5
 
 # xcfcn, twelve 8/7.3 fingers in a row under the capacitors, gates strapped on top
 set xcn {}
@@ -502,6 +509,40 @@ r m2 52.8 -20.16 $G(xr) -19.84
 v2 52.8 -20.0
 r m1 {$G(x) - 0.145} -21.76 {$G(x) + 0.145} $G(g2)
 v1 $G(x) -21.6
+
+# --- cancelling capacitors on pr and ps1 to ps3, NMOS fingers under the clamp's tap strip -----
+# The fingers are turned over, with sources and drains up into the strip and gates strapped
+# below. The counts are set on the extracted bank at every corner.
+# Each net runs right on its own metal2 track (yt) and climbs on metal3 over the VSS dummy
+# column at x = 106 (xv) to its bus in the cascode row. Risers between the sink columns put
+# 2 to 3 fF each onto the units' vbbf gates and undid the sinks' gain.
+set xq 61.2
+foreach {net count w l yt xv} {pr 6 4 2.5 {} 105.0 ps1 3 1 1 -23.9 105.7 ps2 3 1 1 -21.9 106.4
+        ps3 3 1 1 -21.2 107.1} {
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$xq + $l / 2.0 + 0.5}]
+        fet nfet $w $l $x [expr {-18.855 - $w / 2.0}] 1
+        foreach s {xl xr} { r m1 {$G($s) - 0.115} $G(top) {$G($s) + 0.115} -18.2 }
+        lappend xs $x
+        set xq [expr {$xq + $l + 1.0}]
+    }
+    set xg [lindex $xs [expr {$count / 2}]]
+    set yq [expr {($G(g1) + $G(g2)) / 2.0}]
+    r m1 {[lindex $xs 0] - $G(gw)} $G(g1) {[lindex $xs end] + $G(gw)} $G(g2)
+    if {$yt eq ""} {
+        set yt $yq
+        v1 $xg $yq
+    } else {
+        v12 $xg $yq
+        r m3 {$xg - 0.2} {min($yq, $yt) - 0.185} {$xg + 0.2} {max($yq, $yt) + 0.185}
+        v2 $xg $yt
+    }
+    r m2 {$xg - 0.185} {$yt - 0.16} {$xv + 0.185} {$yt + 0.16}
+    v2 $xv $yt
+    r m3 {$xv - 0.2} {$yt - 0.185} {$xv + 0.2} {$ybus($net) + 0.185}
+    v2 $xv $ybus($net)
+}
 
 # --- metal3 between the gate lines, the filters and the capacitors ---------------------------
 # VCP, VBP, vbpf and vcpf run down the left edge from the PMOS rows' gate lines to the
