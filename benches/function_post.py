@@ -17,7 +17,8 @@ from sevmir_meas import figures, rawfile, settle  # noqa: E402
 
 PROBES = {"1x": "vp1", "2x": "vp2", "half": "vph", "3x": "vp3"}
 NODES = {"vbn_v": "v(xdut.vbn)", "vbp_v": "v(xdut.vbp)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
-TRIM_NODES = {"vbn_v": "v(xdut.vbn)", "vbpt_v": "v(xdut.vbpt)", "vcn_v": "v(vcn)", "vcp_v": "v(vcp)", "vcm_v": "v(xdut.vcm)"}
+# The variant's bank takes VBPT in place of VBP.
+TRIM_NODES = {**{name: node for name, node in NODES.items() if name != "vbp_v"}, "vbpt_v": "v(xdut.vbpt)"}
 
 
 def main():

@@ -1,7 +1,6 @@
 """Model bench: fits model/sevmir.va to the macro at one corner and compares the two."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from sevmir_meas import modelfit, rawfile, settle  # noqa: E402
+from sevmir_meas import modelfit, ngspice, settle  # noqa: E402
 from sevmir_meas.figures import core_current  # noqa: E402
 
 # Nine fit runs, three temperatures by three supplies, and check runs between them. Each run
@@ -97,30 +96,13 @@ def run_folder(what, temp, vdd):
 
 
 def simulate(folder, what, temp, vdd, head, dut, saves, osdi=""):
-    folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(what=what, temp=temp, vdd=vdd, vcasp=round(vdd - 0.2, 4), head=head,
                        dut=dut, sweep=sweep(vdd), saves=saves, osdi=osdi,
                        t_pd=T_PD, t_pd1=T_PD + 1e-6, t_end=T_END)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{what} at {temp} C, {vdd} V: ngspice exited {result.returncode}, "
-                         f"see {folder / 'run.log'}")
     try:
-        plots = rawfile.read(folder / "run.raw")
-    except rawfile.RawFileError as error:
-        raise BenchError(f"{what} at {temp} C, {vdd} V: {error}") from None
-    plot = [p for p in plots if "transient" in p.plotname.lower()]
-    if not plot:
-        raise BenchError(f"{what} at {temp} C, {vdd} V: no transient plot in run.raw")
-    # A run that stopped early would be read past its end as its last value.
-    end = plot[-1].vector("time")[-1]
-    if end < T_END * (1 - 1e-6):
-        raise BenchError(f"{what} at {temp} C, {vdd} V: the run ends at {end * 1e6:.4g} us, "
-                         f"before {T_END * 1e6:.4g} us")
-    return plot[-1]
+        return ngspice.run_transient(folder, deck, T_END, f"{what} at {temp} C, {vdd} V")
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def at(plot, name, t):
@@ -154,9 +136,8 @@ def figures_of(plot, temp, vdd, transistor):
     run["vcn"] = at(plot, "v(vcn)", T_HOLD)
     run["vcp"] = vdd - at(plot, "v(vcp)", T_HOLD)
     run["leak"] = max(abs(float(output_current(plot, probe, T_END))) for _, probe, _ in OUTPUTS)
-    held = plot.vector("time").real <= T_HOLD
-    run["drift"] = settle.largest_drift_pct(plot.vector("time").real[held],
-                                            [plot.vector(f"i({probe})").real[held] for _, probe, _ in OUTPUTS])
+    run["drift"] = settle.drift_before(plot.vector("time").real,
+                                       [plot.vector(f"i({probe})").real for _, probe, _ in OUTPUTS], T_HOLD)
     for name, probe, _ in OUTPUTS:
         run[f"hold_{name}"] = float(output_current(plot, probe, T_HOLD))
         run[f"fit_{name}"] = output_current(plot, probe, sweep_times(vdd, fit_v))

@@ -52,12 +52,11 @@ def main():
         print(f"{figure} = {worst:.6g}")
 
     # largest change of any output over the 2 us before the sweeps start
-    held = time <= SWEEP_START
     probes = [probe for _, _, _, probe, _, _ in outputs]
     if against == "1x":
         probes += [ONE_X_PROBES[macro] for _, macro, _, _, _, _ in outputs]
-    waves = [plot.vector(f"i({probe})").real[held] for probe in probes]
-    print(f"drift_pct = {settle.largest_drift_pct(time[held], waves):.6g}")
+    waves = [plot.vector(f"i({probe})").real for probe in probes]
+    print(f"drift_pct = {settle.drift_before(time, waves, SWEEP_START):.6g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Trim search of sevmir_trim at one corner and seed, and its check at the temperature and supply ends."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from sevmir_meas import rawfile, settle  # noqa: E402
+from sevmir_meas import ngspice, settle  # noqa: E402
 
 TARGET = 40e-6
 MID_CODE = 32
@@ -104,39 +103,25 @@ def simulate(folder, what, temp, codes, supplies, header, netlist):
 
     Returns ISNK1X at the end of each step, and the largest drift over the 2 us before each reading.
     """
-    folder.mkdir(parents=True, exist_ok=True)
     ramp = [(0.0, 0.0)] + steps(supplies, T_RAMP, T_SUPPLY_EDGE)
     high = [(0.0, 0.0)] + steps([v - 0.2 for v in supplies], T_RAMP, T_SUPPLY_EDGE)
     readings = [T_FIRST + index * T_STEP for index in range(len(codes))]
     deck = DECK.format(what=what, header=header, netlist=netlist, root=ROOT, temp=temp,
                        ramp=T_RAMP, supply=pwl(ramp), high=pwl(high), bits=bit_sources(codes),
                        end=readings[-1])
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{what}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
     try:
-        plots = [p for p in rawfile.read(folder / "run.raw") if "transient" in p.plotname.lower()]
-    except rawfile.RawFileError as error:
-        raise BenchError(f"{what}: {error}") from None
-    if not plots:
-        raise BenchError(f"{what}: no transient plot in run.raw")
-    time = plots[-1].vector("time").real
+        plot = ngspice.run_transient(folder, deck, readings[-1], what)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+    time = plot.vector("time").real
     # The probe carries ISNK1X from its load into the macro.
-    current = plots[-1].vector("i(vp1)").real
-    if time[-1] < readings[-1] * (1 - 1e-6):
-        raise BenchError(f"{what}: the run ends at {time[-1] * 1e6:.4g} us")
+    current = plot.vector("i(vp1)").real
 
-    values, drifts = [], []
-    for reading in readings:
-        held = time <= reading * (1 + 1e-9)
-        values.append(float(np.interp(reading, time, current)))
-        drifts.append(settle.drift_pct(time[held], current[held]))
+    values = [float(np.interp(reading, time, current)) for reading in readings]
+    drift = max(settle.drift_before(time, [current], reading) for reading in readings)
     if min(values) < LEAST_OUTPUT:
         raise BenchError(f"{what}: ISNK1X is {min(values) * 1e6:.3g} uA, the macro did not start")
-    return values, max(drifts)
+    return values, drift
 
 
 def law_code(current, code):

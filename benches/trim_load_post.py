@@ -47,15 +47,12 @@ def main():
         fail(f"the run ends at {time[-1] * 1e6:.4g} us")
 
     # A register that never ran leaves the bridges at their start, so each code is checked.
-    values, drifts = [], []
     for code, reading in zip(CODES, READINGS):
         seen = loaded_code(plot, time, reading)
         if seen != code:
             fail(f"code {code} expected at {reading * 1e6:g} us, the register gives {seen}")
-        held = time <= reading * (1 + 1e-9)
-        values.append(float(np.interp(reading, time, current)))
-        drifts.append(settle.drift_pct(time[held], current[held]))
-    low, mid, high = values
+    low, mid, high = [float(np.interp(reading, time, current)) for reading in READINGS]
+    drift = max(settle.drift_before(time, [current], reading) for reading in READINGS)
     reference = float(np.interp(READINGS[1], time, static))
 
     print(f"i_code0_ua = {low * 1e6:.6g}")
@@ -64,7 +61,7 @@ def main():
     print(f"i_static32_ua = {reference * 1e6:.6g}")
     print(f"err_mid_pct = {(mid / reference - 1) * 100:.6g}")
     print(f"order_ua = {min(low - mid, mid - high) * 1e6:.6g}")
-    print(f"drift_pct = {max(drifts):.6g}")
+    print(f"drift_pct = {drift:.6g}")
 
 
 if __name__ == "__main__":

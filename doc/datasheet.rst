@@ -208,7 +208,7 @@ cascodes' drains and of the bank's wiring to VDD.
      - DC
      - 1 MHz
      - 10 MHz
-   * - sevmir at tt (psrr bench)
+   * - sevmir at tt (psrr bench, four extracted leaves)
      - 0.32
      - 0.78
      - 0.87
@@ -216,7 +216,8 @@ cascodes' drains and of the bank's wiring to VDD.
      - 0.60
      - 1.22
      - 1.89
-   * - the public SKY130 beta multiplier of the stretch rows, at tt
+   * - the public SKY130 beta multiplier of the stretch rows, at tt (its
+       recorded figures, not simulated here)
      - 0.15
      - 0.63
      - 6.0

@@ -419,7 +419,8 @@ Filter resistors double the output noise
 
 Each gate filter's resistor puts its own thermal noise on the output
 device's gate below the filter's corner, where the capacitor does not yet
-short it. At tt the noise bench gave 131.6 pA/sqrt(Hz) at 10 kHz and
+short it. At tt, on the four extracted leaves, the noise bench gave
+131.6 pA/sqrt(Hz) at 10 kHz and
 38.9 nA rms from 1 kHz to 1 MHz on ISRC3X, and 15.4 nA rms on ISNK1X. A copy
 of the same run folder with the bank's res_high_po filter resistors made
 noiseless (the kit's model copied with ``noisy=0``, a hand run of ngspice)
@@ -441,7 +442,8 @@ trims the sum. At ss, -40 C and 1.62 V a PMOS diode takes 1.08 to 1.2 V and an
 NMOS diode 0.62 to 0.69 V, so a gate-source voltage across a resistor behind a
 follower and a mirror stacks about 1.8 V and never runs. A PMOS VSG across a
 resistor from VDD leaves room: in the chosen cell xmc's VSG is 1.20 V there
-(g at 0.42 V, function bench at ss_cold on the variant), which leaves 0.42 V
+(g at 0.42 V, the variant's function bench at ss_cold with the shared leaves
+extracted and the compensation on its schematic), which leaves 0.42 V
 for the core copy that sinks g, and the diode node VBPT sits at 0.47 V, the
 VDS of the PTAT copy.
 
@@ -463,7 +465,8 @@ at ss_cold, most of it in the bank's gate filters, so the compensation, the
 DAC and the second bias generator had about 7 us between them against the
 20 us row. The variant spends far less. After a PD release at ss_cold and
 code 0 (pdrelease bench of the variant, hand run of its run folder with the
-inner nodes saved), each node is within 10% of its final step at:
+inner nodes saved, the shared leaves extracted and the new blocks on their
+schematics), each node is within 10% of its final step at:
 
 .. list-table::
    :header-rows: 1

@@ -101,3 +101,22 @@ def largest_drift_pct(t, waves, window=2e-6):
     if not waves:
         raise ValueError("no waveforms")
     return max(drift_pct(t, wave, window) for wave in waves)
+
+
+def drift_before(t, waves, when, window=2e-6):
+    """Return the largest drift_pct of the waveforms over the window that ends at the reading time.
+
+    The waveforms are cut at when, with their value there interpolated, so that a reading between
+    two time points is judged against the value that it reads.
+    """
+    t = np.asarray(t, dtype=float).ravel()
+    # A reading at the end of the run may lie a rounding error past its last time point.
+    if t[-1] < when <= t[-1] * (1 + 1e-9):
+        when = t[-1]
+    if not t[0] < when <= t[-1]:
+        raise ValueError(f"reading at {when:g} s is outside the run {t[0]:g} to {t[-1]:g} s")
+    held = t < when
+    times = np.append(t[held], when)
+    cut = [np.append(np.asarray(wave, dtype=float).ravel()[held], np.interp(when, t, wave))
+           for wave in waves]
+    return largest_drift_pct(times, cut, window)

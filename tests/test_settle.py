@@ -134,3 +134,24 @@ def test_drift_rejects_bad_input(t, i, window):
 def test_largest_drift_needs_waveforms():
     with pytest.raises(ValueError):
         settle.largest_drift_pct(np.linspace(0, 1e-5, 11), [])
+
+
+def test_drift_before_a_reading_between_samples():
+    t = np.linspace(0, 10e-6, 101)
+    i = 50e-6 * (1 - np.exp(-t / 1e-6))
+    when = 6.05e-6
+    held = np.append(t[t < when], when)
+    cut = np.append(i[t < when], np.interp(when, t, i))
+    assert settle.drift_before(t, [i, -i], when) == pytest.approx(settle.drift_pct(held, cut))
+
+
+def test_drift_before_a_reading_outside_the_run():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        settle.drift_before(t, [np.ones_like(t)], 12e-6)
+
+
+def test_drift_before_a_reading_at_the_end_of_the_run():
+    t = np.linspace(0, 10e-6, 101)
+    i = 50e-6 * (1 - np.exp(-t / 1e-6))
+    assert settle.drift_before(t, [i], 10e-6 * (1 + 1e-12)) == pytest.approx(settle.drift_pct(t, i))

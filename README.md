@@ -97,12 +97,12 @@ At 1 MHz the outputs used to carry the core's own current ripple: the two cascod
 
 | Worst output, %/V of VDD | DC | 1 MHz | 10 MHz |
 |---|---|---|---|
-| before, CI run of 7341791, worst corner | 0.60 | 3.75 | 8.44 |
-| now, CI run of 62b2f70, worst corner | 0.60 | 1.22 | 1.89 |
-| now, tt | 0.32 | 0.78 | 0.87 |
-| the public SKY130 beta multiplier of the stretch rows, tt | 0.15 | 0.63 | 6.0 |
-| worst of the 33 crossings (`make rejection`) | 0.77 | 1.82 | 2.29 |
-| worst of 30 seeds at ss_cold (`make rejection`) | 0.64 | 1.21 | 1.91 |
+| before, CI run of 7341791, worst corner, four leaves extracted | 0.60 | 3.75 | 8.44 |
+| now, CI run of 62b2f70, worst corner, four leaves extracted | 0.60 | 1.22 | 1.89 |
+| now, tt, the same run | 0.32 | 0.78 | 0.87 |
+| the public SKY130 beta multiplier of the stretch rows, tt (its recorded figures, not simulated here) | 0.15 | 0.63 | 6.0 |
+| worst of the 33 crossings (`make rejection`, four leaves extracted) | 0.77 | 1.82 | 2.29 |
+| worst of 30 seeds at ss_cold (`make rejection`, four leaves extracted) | 0.64 | 1.21 | 1.91 |
 
 The 10 MHz stretch row is met everywhere. The 1 MHz one is not, because the sinks' residue changes sign between the corners and ISRC3X keeps its own DC term at ss_cold, and it stays pending. The crossings and seeds are in `doc/rejection_spread.rst`, from `make rejection` on 2026-12-25 with the same drawn cells (outside CI).
 
