@@ -132,7 +132,7 @@ The model rows come from the model bench, which fits `model/sevmir.va` at each c
 
 The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 62b2f70 the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The CI run of commit 62b2f70, with the trimmed variant, its trim register and the cancelling capacitors, took 14 min 42 s on 8 cores with 78.3 min of user and 7.9 min of system time, 86.1 core-minutes in all (GNU time around `.ci/run`), which leaves about 94 core-minutes. Another job's simulations shared the machine during its first 3 minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (12 s), `signoff run` of `sevmir.toml` (7 min 10 s, of which 321 s for the benches and 108 s for the planted faults), `sevmir_blocks.toml` (30 s), `sevmir_core.toml` (13 s), `sevmir_macro.toml` (36 s) and `sevmir_trim.toml` (6 min 1 s, of which 329 s for the benches and 32 s for the planted faults). The run of c4fce3f, before the capacitors, took 12 min 56 s with 75.1 core-minutes, and the run of 7341791, without the variant, 7 min 31 s with 41.5 core-minutes. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), and the 200 seeds of the trim search, about 9 core-seconds each. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit a56a9ef, with the trimmed variant, its trim register and the cancelling capacitors, took 14 min 18 s on 8 cores with 76.1 min of user and 7.6 min of system time, 83.6 core-minutes in all (GNU time around `.ci/run`), which leaves about 96 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (11 s), `signoff run` of `sevmir.toml` (6 min 49 s, of which 306 s for the benches and 102 s for the planted faults), `sevmir_blocks.toml` (33 s), `sevmir_core.toml` (15 s), `sevmir_macro.toml` (36 s) and `sevmir_trim.toml` (5 min 53 s, of which 321 s for the benches and 32 s for the planted faults). Every configuration's `spec/values.csv` was the same as in the run of 62b2f70 that the tables above name. The run of 62b2f70 took 14 min 42 s with 86.1 core-minutes, with another job's simulations on the machine during its first 3 minutes. The run of c4fce3f, before the capacitors, took 12 min 56 s with 75.1 core-minutes, and the run of 7341791, without the variant, 7 min 31 s with 41.5 core-minutes. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), and the 200 seeds of the trim search, about 9 core-seconds each. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
 ## Trimmed variant
 
