@@ -565,3 +565,70 @@ ss_cold is its own DC term (0.60 %/V, since VCP does not track VDD) and the
 between the corners, so one capacitor size cannot null them all. Making VCP
 track VDD, or giving ISRC3X's units more VSD, is the next step, and it changes
 the drawn bias generator.
+
+Supply rejection at 1 MHz: guards on the filtered PMOS gates, and the sizes again
+---------------------------------------------------------------------------------
+
+Two more attempts followed, each run with the psrr bench at the five corners
+on the four extracted leaves (``signoff sim``), the worst output at 1 MHz in
+%/V as tt, ss_cold, ff_hot, ss_hot, ff_cold. The sizes were first searched on
+copies of the extracted netlists, one capacitor finger added or removed at a
+time, and then drawn.
+
+5. Guards on vbpf and vcpf. Magic gave vbpf 2.77 fF and vcpf 6.9 fF to VSS,
+   and vcpf 3.05 fF to VBB. Taking them out of a copy of the netlist moved
+   ISRC3X at ss_cold from 1.13 to 0.63 %/V, 0.45 of it from vbpf alone: the
+   units run at a gm/I of 21.5 /V there, so vbpf lagging VDD by 0.2 mV per
+   volt moves ISRC3X by 0.45 %/V. Magic sends part of a line's fringe field
+   to the substrate even over an n-well, and only a neighbour on the same
+   layer takes it: a 100 um metal3 line over n-well in a test cell had
+   2.46 fF to the substrate alone, over a metal1 or metal2 plate too, and
+   0.015 fF between two metal3 guards. VDD guards now run beside vbpf's riser
+   where it had no neighbour, under vbpf's gate line in the mirror row, on
+   vcpf's open side, over its line to the capacitors and under its gate line
+   in the cascode row. vbpf keeps 0.52 fF to VSS and vcpf 2.15 fF. vcpf's
+   2.88 fF to VBB lies under the cascode row's VBB bus, which crosses its
+   capacitor fingers; out of the netlist it moved ISRC3X by 0.01 %/V, so it
+   stayed. With the capacitors of attempt 4: 0.78, 0.76, 0.84, 0.52, 1.22,
+   and 0.47 to 1.69 at 10 MHz. ISRC3X read 0.24, 0.76, 0.84, 0.20, 0.13.
+6. The sizes again, on the guarded bank. With the bank's three gate inputs
+   fed through 1 H and held to their rails by 1 uF, so that only the bank's
+   own ripple is left, the sinks read 0.01 to 0.08 %/V: pr's capacitor nulls
+   the bank's share, and the rest of the sinks' figure is the core's ripple.
+   Its null lies below 10 core fingers at ff_cold and above 16 at ff_hot.
+   ISRC3X alone reads 0.48 to 0.82, and the core's ripple adds to it at
+   ff_hot and takes from it elsewhere. Over 10 to 19 core fingers and 0 to 9
+   on pr, the least worst output was 0.75 with 16 and none on pr, 0.80 with
+   15 and one, 0.86 with 14 and three. Drawn with 16 and none: 0.44, 0.53,
+   0.72, 0.30, 0.76, worst on ISNK2X at ff_cold, and 0.76 to 1.55 at 10 MHz.
+   ISRC3X reads 0.09, 0.53, 0.72, 0.06, 0.14.
+
+The 1 MHz stretch row stays open after these attempts, at 0.76 %/V.
+
+ISRC3X's own DC term does not reach 1 MHz. A trace at ss_cold on the
+extracted leaves (AC from the psrr bench's operating point) found VDD - VCP
+moving 29 mV per volt at DC, because the VCP branch's sink xmsk sits at
+0.26 V with a gds/I of 24 %/V. The units' VSD moves with it, and at 0.157 V
+their gds/I is 21 %/V against 14 %/V for M3 at 0.193 V, which is why ISRC3X
+moves 0.59 %/V at DC against the sinks' 0.28. At 1 MHz the cascode gate
+filter holds VDD - vcpf to 1.6 mV per volt (bank alone). What is left on
+ISRC3X there, 0.79 + j0.21 %/V at ss_cold with the bank alone, is its units'
+drain ripple: the cascodes' output conductance lets ps1 to ps3 move 9.3 mV
+per volt, which moves the units through their own gds (0.20 %/V) and through
+their gate-drain overlap onto vbpf (0.28 mV per volt, 0.60 %/V). On copies
+of the netlist, more VSD for every PMOS unit (the triode device xmpt at
+L = 16, 18 and 20 um in place of 14) took ISRC3X at DC at ss_cold to 0.54,
+0.51 and 0.49 and at 1 MHz to 0.57, 0.53 and 0.50, but to 0.81, 0.83 and 0.85
+at ff_hot in place of 0.79, and took compliance from every PMOS output.
+ISRC3X's cascodes as two 50/1 um fingers each gave 0.57 and 0.68 at 1 MHz
+at ss_cold and ff_hot but 0.69 at DC at ss_cold; two 50/0.5 um fingers gave
+0.59 and 0.77. None of them was kept, and the bias generator did not change.
+
+At the crossings with 1.62 V, the low resistor corner and a slow NMOS
+(``make rejection``), the core runs 41 to 67 uA and M2's cascodes keep 14 mV
+above their saturation voltage at sf_hot_lo_rlow (0.106 V of VDS against
+0.092 V, operating point of the psrr bench), so the outputs move up to
+0.69 %/V at DC and 1.5 to 1.9 %/V at 1 MHz there, whatever the capacitors.
+At the five corners they keep 74 mV (ff_hot) to 0.54 V. Their drain is VBP,
+which sits one PMOS VSG under VDD, so VCM would have to fall with VBP at
+high current and low supply to keep them saturated, and it does not yet.

@@ -574,11 +574,26 @@ supply rejection's path on the landed macro.
        cascode drains inject a current that the self-bias loop gains, and
        the bank's reference and ISRC3X cascodes do the same.
      - minor
-     - Cancelling capacitors: 14 fingers of 2/3 um PMOS from vd2 to VDD in the
-       core, NMOS fingers on pr (6 of 4/2.5 um) and on ps1 to ps3 (3 of 1/1 um
-       each) in the bank, and a VDD plate over the bank's filter capacitors.
-       The 10 MHz stretch row is met. The 1 MHz one stays pending after three
-       attempts (design notes), at 1.22 %/V at worst.
+     - Cancelling capacitors: 16 fingers of 2/3 um PMOS from vd2 to VDD in the
+       core and NMOS fingers on ps1 to ps3 (3 of 1/1 um each) in the bank, a
+       VDD plate over the bank's filter capacitors, and VDD guards beside
+       the filtered PMOS gates' lines (row 57). The 10 MHz stretch row is
+       met. The 1 MHz one stays pending after five attempts (design notes),
+       at 0.76 %/V at worst.
      - ``psrr_dc``, ``psrr_1mhz`` and ``psrr_10mhz`` and their stretch rows;
        ``make rejection`` (33 crossings and 30 seeds at ss_cold, outside CI,
        ``doc/rejection_spread.rst``).
+   * - 57
+     - The filtered PMOS gates vbpf and vcpf kept 2.8 and 6.9 fF to VSS in
+       the bank's wiring, and vbpf's share alone moved ISRC3X by 0.45 %/V at
+       1 MHz at ss_cold. At the crossings with 1.62 V, the low resistor
+       corner and a slow NMOS, M2's cascodes come within 14 mV of leaving
+       saturation and every output moves up to 1.9 %/V at 1 MHz.
+     - minor
+     - VDD guards on metal2 and metal3 beside the lines, which leave 0.52 and
+       2.15 fF, and the capacitors sized again (design notes). The cascodes'
+       headroom at those crossings is recorded in the design notes and is
+       not fixed: the specification's rows run at the five corners, where
+       they keep 74 mV or more.
+     - ``psrr_1mhz`` and its stretch row; ``make rejection``
+       (``doc/rejection_spread.rst``).

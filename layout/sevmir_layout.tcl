@@ -282,7 +282,7 @@ lassign [prow $y1 VBP p3 VDD p4 VDD] m3x m4x
 # strips join the ring's metal1 under the finger, and its gate runs right to a vd2 strap that
 # metal3 brings up from the cascodes' vd2 bus. The finger count sets the size, and the strip
 # has room for 32.
-set ncap 14
+set ncap 16
 set xcap 3.5
 for {set k 0} {$k < $ncap} {incr k} {
     fet pfet 2 3 $xcap [expr {89.18 + 3.2 * $k}]

@@ -510,15 +510,15 @@ v2 52.8 -20.0
 r m1 {$G(x) - 0.145} -21.76 {$G(x) + 0.145} $G(g2)
 v1 $G(x) -21.6
 
-# --- cancelling capacitors on pr and ps1 to ps3, NMOS fingers under the clamp's tap strip -----
+# --- cancelling capacitors on ps1 to ps3, NMOS fingers under the clamp's tap strip -----------
 # The fingers are turned over, with sources and drains up into the strip and gates strapped
-# below. The counts are set on the extracted bank at every corner.
+# below. The counts are set on the extracted bank at every corner. The strip's left end, where
+# six fingers on pr stood, is left empty (see the bank's schematic).
 # Each net runs right on its own metal2 track (yt) and climbs on metal3 over the VSS dummy
 # column at x = 106 (xv) to its bus in the cascode row. Risers between the sink columns put
 # 2 to 3 fF each onto the units' vbbf gates and undid the sinks' gain.
-set xq 61.2
-foreach {net count w l yt xv} {pr 6 4 2.5 {} 105.0 ps1 3 1 1 -23.9 105.7 ps2 3 1 1 -21.9 106.4
-        ps3 3 1 1 -21.2 107.1} {
+set xq 82.2
+foreach {net count w l yt xv} {ps1 3 1 1 -23.9 105.7 ps2 3 1 1 -21.9 106.4 ps3 3 1 1 -21.2 107.1} {
     set xs {}
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$xq + $l / 2.0 + 0.5}]
@@ -530,14 +530,9 @@ foreach {net count w l yt xv} {pr 6 4 2.5 {} 105.0 ps1 3 1 1 -23.9 105.7 ps2 3 1
     set xg [lindex $xs [expr {$count / 2}]]
     set yq [expr {($G(g1) + $G(g2)) / 2.0}]
     r m1 {[lindex $xs 0] - $G(gw)} $G(g1) {[lindex $xs end] + $G(gw)} $G(g2)
-    if {$yt eq ""} {
-        set yt $yq
-        v1 $xg $yq
-    } else {
-        v12 $xg $yq
-        r m3 {$xg - 0.2} {min($yq, $yt) - 0.185} {$xg + 0.2} {max($yq, $yt) + 0.185}
-        v2 $xg $yt
-    }
+    v12 $xg $yq
+    r m3 {$xg - 0.2} {min($yq, $yt) - 0.185} {$xg + 0.2} {max($yq, $yt) + 0.185}
+    v2 $xg $yt
     r m2 {$xg - 0.185} {$yt - 0.16} {$xv + 0.185} {$yt + 0.16}
     v2 $xv $yt
     r m3 {$xv - 0.2} {$yt - 0.185} {$xv + 0.2} {$ybus($net) + 0.185}
@@ -555,6 +550,25 @@ foreach {x ya yb} [list 3.0 $ystub(3.0) 139.97 4.5 $ystub(4.5) 192.95 6.0 $ystub
 foreach {x y} {6.0 81.2 7.5 81.9 49.8 60 49.8 81.5 54.3 27.3 52.8 -13.8 52.8 57.5 52.8 120} {
     v2 $x $y
 }
+# VDD guards beside vbpf's riser where it has no neighbour: under VBP's riser, tied by metal2
+# to the left dummy's metal1, and over vcpf's, joined to the VDD rail. An open side put about
+# 1 fF to VSS on vbpf, and each fF moved ISRC3X 0.16 %/V at 1 MHz at ss_cold.
+r m3 4.2 {$ystub(6.0) - 0.185} 4.8 {$ystub(4.5) - 0.5}
+v2 4.5 0
+r m2 1.2 -0.16 4.5 0.16
+v1 1.2 0
+r m3 7.2 139.5 7.8 192.5
+# and a metal2 guard under vbpf's gate line in the mirror row, from the same riser
+r m2 7.3 {$y1 + 24.5} 92.5 {$y1 + 24.82}
+v2 7.5 [expr {$y1 + 24.66}]
+# vcpf's riser, its line to the capacitors and its gate line in the cascode row are guarded the
+# same way, from a metal3 riser on their right that joins the one over vcpf's.
+r m3 8.7 -21.0 9.3 140.1
+r m3 7.2 139.5 9.3 140.1
+r m2 8.7 82.44 41.0 82.76
+v2 9.0 82.6
+r m2 8.8 {$y2 + 24.5} 92.5 {$y2 + 24.82}
+v2 9.0 [expr {$y2 + 24.66}]
 foreach {x y} {51.3 82.9 54.3 -14.9} { v12 $x $y }
 v12 51.3 $ycn
 

@@ -75,12 +75,13 @@ xrfcn2 rfcn vcnf VSS sky130_fd_pr__res_high_po_0p35 l=100
 * twelve 8/7.3 um fingers in a row under the other capacitors
 xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=7.3 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
-* cancelling capacitors, NMOS fingers from the cascodes' sources to VSS
-* VDD pushes current into VBB through xprc's drain junction. A capacitor on pr draws it out
-* ahead of xprc. Six 4/2.5 um fingers null the bank's own share of the sinks' 1 MHz figure at
-* every corner, five leave 0.18 %/V at ss_cold.
-xcpr VSS pr VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
-* The ISRC3X cascodes' overlap and drain junction do the same into the output. Three 1/1 um
+* cancelling capacitors, NMOS fingers from the ISRC3X cascodes' sources to VSS
+* VDD also pushes current into VBB through xprc's drain junction. A capacitor on pr nulled that
+* share of the sinks, but the sinks carry the core's ripple too, and the two do not cancel at one
+* size at every corner. With vbpf and vcpf guarded, the core's capacitor alone leaves the sinks
+* at most 0.72 %/V at 1 MHz over the five corners, and one 4/2.5 um finger on pr gave 0.81, so pr
+* has none.
+* The ISRC3X cascodes' overlap and drain junction inject into the output. Three 1/1 um
 * fingers on each drain gave the lowest worst-corner figure at 10 MHz with the bank's
 * capacitors alone (1.7 %/V at ss_cold). Four overshoot at ff_cold and two fall short at
 * ss_cold, both near 3 %/V.
