@@ -75,7 +75,7 @@ Electrical characteristics
 --------------------------
 
 Unless a figure in this datasheet names another run, it comes from the
-``signoff run`` of each configuration in CI on 2026-12-25 (commit 62b2f70),
+``signoff run`` of each configuration in CI on 2026-12-26 (commit ffd1c6a),
 on transistors with all four leaves extracted from their layout (capacitance
 only) and the top cell's straps as the loads of ``benches/wires.spice``, and
 the bench that printed it is named beside it. Figures of the model say so.
@@ -188,18 +188,21 @@ filters and are within 90% about 8.5 us later.
    own supply held (psrr bench, four extracted leaves). The three sinks lie
    on one curve. The triangles are the project's rows at 1 and 10 MHz.
 
-Below about 10 kHz the outputs follow the core, which moves 0.2 to 0.8 %/V.
+Below about 10 kHz the outputs follow the core, which moves 0.2 to 0.6 %/V.
 Above that the core's own current used to carry a ripple that rose with
 frequency, injected through the junctions and overlaps of the two cascode
 drains that cross between its NMOS and PMOS sides and gained by the self-bias
-loop. The bank's reference cascode did the same on VBB, and ISRC3X's cascodes
-into its output. Small capacitors now inject the opposite currents: 14 PMOS
-fingers of 2/3 um from vd2 to VDD in the core, and NMOS fingers to VSS on pr
-(6 of 4/2.5 um) and on ps1 to ps3 (3 of 1/1 um each) in the bank. What is
-left at 1 MHz is 0.52 to 1.22 %/V over the corners, and it changes sign between
-them, so one set of sizes cannot null it everywhere. ISRC3X keeps its own DC
-term at ss_cold. Above 10 MHz ISRC3X rises with the capacitance of its
-cascodes' drains and of the bank's wiring to VDD.
+loop, and ISRC3X's cascodes did the same into its output. Small capacitors now
+inject the opposite currents: 16 PMOS fingers of 2/3 um from vd2 to VDD in the
+core, and NMOS fingers to VSS on ps1 to ps3 (3 of 1/1 um each) in the bank,
+105 um2 of gate in all. The lines of the bank's filtered PMOS gates are
+guarded by VDD on metal2 and metal3, because a femtofarad from vbpf to VSS
+moved ISRC3X by about 0.16 %/V at 1 MHz at ss_cold. What is left at 1 MHz
+is 0.30 to 0.76 %/V over the corners: the sinks carry
+the core's ripple, which nulls at a smaller capacitor at ff_cold than at
+ff_hot, and ISRC3X its units' own drain ripple, which also reaches their
+gates through the gate-drain overlap. Above 10 MHz ISRC3X rises with the
+capacitance of its cascodes' drains and of the bank's wiring to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -210,12 +213,12 @@ cascodes' drains and of the bank's wiring to VDD.
      - 10 MHz
    * - sevmir at tt (psrr bench, four extracted leaves)
      - 0.32
-     - 0.78
-     - 0.87
+     - 0.44
+     - 1.13
    * - sevmir, worst of the five corners
      - 0.60
-     - 1.22
-     - 1.89
+     - 0.76
+     - 1.55
    * - the public SKY130 beta multiplier of the stretch rows, at tt (its
        recorded figures, not simulated here)
      - 0.15
@@ -410,7 +413,7 @@ on metal4 and metal5 only where the top cell leaves them free.
      - 13,033 um2
      - M1 at the centre of the eight M2 units, their cascodes above, the
        resistor's four segments between dummy bars, M3 and M4 interdigitated
-       ABBA with their cascodes, and the cancelling capacitor's 14 fingers in
+       ABBA with their cascodes, and the cancelling capacitor's 16 fingers in
        the n-well beside them
    * - ``sevmir_biasgen``
      - 6,518 um2
@@ -420,8 +423,8 @@ on metal4 and metal5 only where the top cell leaves them free.
      - 26,003 um2
      - the nine 60/2 um units in one row (D B A R B H B R A B D) under their
        cascodes, the reference and the ISRC3X units interleaved ABCD DCBA,
-       the gate filters under a VDD plate, and the cancelling capacitors in a
-       row at the bottom right
+       the gate filters under a VDD plate with VDD guards beside their lines,
+       and the cancelling capacitors in a row at the bottom right
    * - ``sevmir``
      - 54,270 um2
      - the four leaves and the straps between them
@@ -459,19 +462,21 @@ Neither the core nor any output overshoots at power-up or at a PD release.
 The largest output's peak over its final current is 1.00 at every corner
 after a 10 us ramp and after a release (``peak_ratio`` of the powerup and
 pdrelease benches). After a 10 us ramp the core is within 90% of its final
-current 5.6 us after VDD crosses 1.62 V and every output within
-14.9 us, both at ss_cold. A slow ramp (1 ms) gives no delay at all, because the core is
+current 5.7 us after VDD crosses 1.62 V and every output within
+15.0 us, both at ss_cold. A slow ramp (1 ms) gives no delay at all, because the core is
 already running when VDD crosses 1.62 V. A client should not count on its
 tail current before then.
 
 Each output moves by less than 1 %/V of VDD at DC, 5 %/V at 1 MHz and 10 %/V
 at 10 MHz at every corner. The psrr bench reads all four outputs, and the
-worst are 0.60 %/V at DC (ISRC3X at ss_cold), 1.22 %/V at 1 MHz (the sinks at
-ff_cold) and 1.89 %/V at 10 MHz (ISRC3X at ss_cold). So 50 mV of 10 MHz ripple
-on VDD moves a tail current by at most 0.1%. Over the 33 crossings of the
-specification's ranges the worst output reaches 1.82 %/V at 1 MHz and 2.29
-%/V at 10 MHz (``make rejection``, outside CI, ``doc/rejection_spread.rst``).
-ISRC3X is the weaker output above 3 MHz, and a client that needs more should
+worst are 0.60 %/V at DC (ISRC3X at ss_cold), 0.76 %/V at 1 MHz (the sinks at
+ff_cold) and 1.55 %/V at 10 MHz (the sinks at ss_cold). So 50 mV of 10 MHz ripple
+on VDD moves a tail current by at most 0.08%. Over the 33 crossings of the
+specification's ranges the worst output reaches 1.91 %/V at 1 MHz and 1.86
+%/V at 10 MHz, at the crossings with 1.62 V, the low resistor corner and a
+slow NMOS, where M2's cascodes come close to leaving saturation (``make
+rejection``, outside CI, ``doc/rejection_spread.rst``).
+ISRC3X is the weaker output above about 10 MHz, and a client that needs more should
 decouple its own supply.
 
 The macro can be simulated with ngspice's default trapezoidal rule. At tt its

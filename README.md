@@ -31,7 +31,7 @@ The subcircuit is `sevmir VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP` in `spi
 
 ## Results
 
-All four leaves are drawn and assembled in the top cell `sevmir` (`layout/sevmir_layout.tcl` and `layout/sevmir_macro.tcl`). Every figure below comes from `.ci/run` on a clean clone of commit 62b2f70 with an empty HOME, on 2026-12-25, with the core's and the bank's cancelling capacitors drawn (see "Supply rejection" below). Its `signoff run signoff/sevmir.toml` simulates the start-up, core, bias generator and bank as extracted by Magic (capacitance only), with the top cell's straps as the loads of `benches/wires.spice`, and signoff's table marks every row "met", none of them "on the schematic".
+All four leaves are drawn and assembled in the top cell `sevmir` (`layout/sevmir_layout.tcl` and `layout/sevmir_macro.tcl`). Every figure below comes from `.ci/run` on a clean clone of commit ffd1c6a with an empty HOME, on 2026-12-26, with the core's and the bank's cancelling capacitors and the guards of the bank's filtered PMOS gates drawn (see "Supply rejection" below). Its `signoff run signoff/sevmir.toml` simulates the start-up, core, bias generator and bank as extracted by Magic (capacitance only), with the top cell's straps as the loads of `benches/wires.spice`, and signoff's table marks every row "met", none of them "on the schematic".
 
 Each bench runs at the five corners of the corner table below, and each row is judged at every corner unless it says otherwise. A figure is the worst over the corners, and "at" names its corner.
 
@@ -44,22 +44,22 @@ Each bench runs at the five corners of the corner table below, and each row is j
 | ISNKH ratio error, 0.45 V to VDD | ±3% | 0.32% | 0.67% | ff_cold |
 | ISRC3X ratio error, 0 V to VDD − 0.45 V | ±3% | −0.48% | −0.65% | ss_cold |
 | core current, 1.62 and 1.98 V, −40 and 125 C | 16 to 100 uA | 31.9 to 50.4 uA | 26.2 and 67.3 uA | ff_cold, ss_hot |
-| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.41% | −3.48% | ss_cold |
-| ISNK2X mismatch, same condition | ±5% | −3.31% | −3.37% | ss_cold |
-| ISNKH mismatch, same condition | ±5% | −3.70% | −3.78% | ss_cold |
-| ISRC3X mismatch, same condition | ±5% | −2.55% | −2.64% | ss_cold |
-| least core current of 200 seeds, same condition | ≥ 16 uA | 31.0 uA | 25.5 uA | ff_cold |
-| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 1.99 us | 5.62 us | ss_cold |
+| ISNK1X mismatch, mean ± 3σ of 200 seeds, 1.62 V, −40 C | ±5% | −3.50% | −3.58% | ss_cold |
+| ISNK2X mismatch, same condition | ±5% | −3.38% | −3.45% | ss_cold |
+| ISNKH mismatch, same condition | ±5% | −3.77% | −3.85% | ss_cold |
+| ISRC3X mismatch, same condition | ±5% | −2.64% | −2.74% | ss_cold |
+| least core current of 200 seeds, same condition | ≥ 16 uA | 31.0 uA | 25.4 uA | ff_cold |
+| start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 2.00 us | 5.66 us | ss_cold |
 | start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
-| start-up after PD release | ≤ 20 us | 2.69 us | 6.56 us | ss_cold |
+| start-up after PD release | ≤ 20 us | 2.68 us | 6.57 us | ss_cold |
 | ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | ff_hot |
 | core current change, 1.62 to 1.98 V | ≤ 2% | 0.064% | 0.113% | ff_cold |
 | supply current less the outputs, tt only | ≤ 210 uA | 160.6 uA | | |
-| self-bias loop gain, peak | ≤ 0.8 | 0.56 | 0.60 | ss_hot |
+| self-bias loop gain, peak | ≤ 0.8 | 0.56 | 0.61 | ss_hot |
 | Verilog-A model against the transistors, ISNK1X | ≤ 3% | 0.083% | 0.135% | ff_cold |
 | ISNK2X ratio error of the compiled model (the project's own row) | ±3% | −0.002% | −0.003% | ff_cold |
 
-The core current is 39.78 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.81% for ISNKH at ss_cold, least core current 25.5 uA). The mismatch figures moved by up to 0.27% against the run without the capacitors, because the capacitors' own mismatch draws shift every seed's draws of the other devices. The seeds' mean ISNK1X error moved from −0.18 to −0.06% and ISNKH's from −0.10 to −0.18%, in opposite directions and about one standard error of a 200-seed mean (0.08%), while the nominal ratio errors did not move. A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The schematic was last compared with the extracted leaves on the benches of commit f32047c, where only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin (design notes, "Supply rejection lost in the drawn bank").
+The core current is 39.78 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.88% for ISNKH at ss_cold, least core current 25.4 uA). The mismatch figures moved by up to 0.17% against the run without the capacitors (c4fce3f) and 0.21% against the run of 62b2f70, because each capacitor's own mismatch draw shifts every seed's draws of the other devices, while the nominal ratio errors do not move. The same circuit, drawn again with two other sets of 200 seeds at ss_cold (`signoff sim ... function --seed 2` and `--seed 3`, outside CI), read −3.97% and −3.68% for ISNK1X and −4.42% and −3.85% for ISNKH, against −3.58% and −3.85% in CI, so a 200-seed figure carries about ±0.3% of its own. A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The schematic was last compared with the extracted leaves on the benches of commit f32047c, where only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin (design notes, "Supply rejection lost in the drawn bank").
 
 The locked rows of the drawn cells, from the same CI run, each at the five corners and both supply and temperature ends (20 runs):
 
@@ -76,35 +76,36 @@ The project's own rows in `signoff/sevmir.toml` hold the settled readings, the o
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| largest change of any output over the 2 us before the function bench reads them (`settled`, %) | ≤ 0.02 | 7.8e−7 | 1.7e−5 | 3.3e−7 | 9.0e−8 | 5.4e−6 |
-| every output within 90% after a 10 us ramp crosses 1.62 V (`outputs_ramp`, us) | ≤ 20 | 10.5 | 14.9 | 8.2 | 8.9 | 12.8 |
+| largest change of any output over the 2 us before the function bench reads them (`settled`, %) | ≤ 0.02 | 7.8e−7 | 1.8e−5 | 3.4e−7 | 9.7e−8 | 5.7e−6 |
+| every output within 90% after a 10 us ramp crosses 1.62 V (`outputs_ramp`, us) | ≤ 20 | 10.6 | 15.0 | 8.2 | 8.9 | 12.8 |
 | every output within 90% after a PD release (`outputs_release`, us) | ≤ 20 | 11.2 | 15.9 | 10.1 | 9.2 | 12.7 |
 | largest output's peak over its final current, 10 us ramp (`powerup_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | the same after a PD release (`pdrelease_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | largest change of the four outputs per volt of VDD, DC (`psrr_dc`, %/V) | ≤ 1 | 0.32 | 0.60 | 0.40 | 0.22 | 0.50 |
-| the same at 1 MHz (`psrr_1mhz`, %/V) | ≤ 5 (stretch 0.6) | 0.78 | 1.15 | 1.10 | 0.52 | 1.22 |
-| the same at 10 MHz (`psrr_10mhz`, %/V) | ≤ 10 (stretch 6) | 0.87 | 1.89 | 0.93 | 0.71 | 0.92 |
+| the same at 1 MHz (`psrr_1mhz`, %/V) | ≤ 5 (stretch 0.6) | 0.44 | 0.53 | 0.72 | 0.30 | 0.76 |
+| the same at 10 MHz (`psrr_10mhz`, %/V) | ≤ 10 (stretch 6) | 1.13 | 1.55 | 0.88 | 0.76 | 1.49 |
 | ISNK1X noise density at 10 kHz (`noise_1x_10k`, pA/√Hz) | ≤ 66.9 | 44.0 | 33.7 | 60.8 | 60.8 | 33.9 |
 | ISNK1X noise, 1 kHz to 1 MHz (`noise_1x_rms`, nA rms) | ≤ 24.5 | 15.4 | 11.4 | 21.9 | 22.2 | 11.2 |
 | ISRC3X noise density at 10 kHz (`noise_3x_10k`, pA/√Hz) | ≤ 213 | 131.6 | 99.9 | 193.0 | 191.5 | 101.7 |
 | ISRC3X noise, 1 kHz to 1 MHz (`noise_3x_rms`, nA rms) | ≤ 65.9 | 38.9 | 28.1 | 59.1 | 59.8 | 28.1 |
 
-The settled readings are also held at both supply and temperature ends of each corner (`settled_ends`, at most 1.7e−5%) and at every seed of the mismatch rows at 1.62 V and 1.5 V (`settled_mc` and `settled_mc15`, at most 2.2e−5% and 1.3e−4%). The noise limits are the worst corner's figures with a tenth to spare, so that a change that adds noise is seen. Both peak rows meet their stretch limit. The 10 MHz stretch row of the supply rejection is met at every corner. The 1 MHz stretch row is missed at every corner but ss_hot, and gates nothing: the sinks are worst at tt, ss_hot and ff_cold and ISRC3X at ss_cold and ff_hot.
+The settled readings are also held at both supply and temperature ends of each corner (`settled_ends`, at most 1.8e−5%) and at every seed of the mismatch rows at 1.62 V and 1.5 V (`settled_mc` and `settled_mc15`, at most 2.3e−5% and 1.5e−4%). The noise limits are the worst corner's figures with a tenth to spare, so that a change that adds noise is seen. Both peak rows meet their stretch limit. The 10 MHz stretch row of the supply rejection is met at every corner. The 1 MHz stretch row is met at tt, ss_cold and ss_hot and missed at ff_hot (0.72 %/V, ISRC3X) and ff_cold (0.76 %/V, the sinks), and gates nothing.
 
 ### Supply rejection
 
-At 1 MHz the outputs used to carry the core's own current ripple: the two cascode drains that cross between the core's NMOS and PMOS sides (M2's cascodes on VBP, M4c on VBN) inject a current through their junctions and overlaps, and the self-bias loop gains it. Inside the bank the reference's cascode does the same on VBB, and ISRC3X's cascodes into its output. A decoupling capacitor cannot stop an injected current, so small capacitors inject the opposite one: 14 PMOS fingers of 2/3 um from vd2 to VDD in the core, NMOS fingers to VSS on pr (6 of 4/2.5 um) and on ps1 to ps3 (3 of 1/1 um each) in the bank, 153 um² of gate in all, and a VDD plate of metal1 over the bank's filter capacitors. Every cell keeps its outline. The finger counts were set on the extracted leaves at the five corners (design notes).
+At 1 MHz the outputs used to carry the core's own current ripple: the two cascode drains that cross between the core's NMOS and PMOS sides (M2's cascodes on VBP, M4c on VBN) inject a current through their junctions and overlaps, and the self-bias loop gains it. Inside the bank ISRC3X's cascodes do the same into its output. A decoupling capacitor cannot stop an injected current, so small capacitors inject the opposite one: 16 PMOS fingers of 2/3 um from vd2 to VDD in the core and NMOS fingers to VSS on ps1 to ps3 (3 of 1/1 um each) in the bank, 105 um² of gate in all. A VDD plate of metal1 lies over the bank's filter capacitors, and VDD guards on metal2 and metal3 run beside the lines of the filtered PMOS gates vbpf and vcpf, which Magic's extraction had coupled to VSS by 2.77 and 6.9 fF (0.52 and 2.15 fF now): at ss_cold each fF on vbpf moved ISRC3X by about 0.16 %/V at 1 MHz. Every cell keeps its outline. The finger counts were set on the extracted leaves at the five corners (design notes). The reference's cascode injects into VBB too, and a capacitor on its source pr used to cancel that, but with the guards in place the core's capacitor alone gave the lower worst corner, so pr has none.
 
 | Worst output, %/V of VDD | DC | 1 MHz | 10 MHz |
 |---|---|---|---|
 | before, CI run of 7341791, worst corner, four leaves extracted | 0.60 | 3.75 | 8.44 |
-| now, CI run of 62b2f70, worst corner, four leaves extracted | 0.60 | 1.22 | 1.89 |
-| now, tt, the same run | 0.32 | 0.78 | 0.87 |
+| first capacitors, CI run of 62b2f70, worst corner, four leaves extracted | 0.60 | 1.22 | 1.89 |
+| now, CI run of ffd1c6a, worst corner, four leaves extracted | 0.60 | 0.76 | 1.55 |
+| now, tt, the same run | 0.32 | 0.44 | 1.13 |
 | the public SKY130 beta multiplier of the stretch rows, tt (its recorded figures, not simulated here) | 0.15 | 0.63 | 6.0 |
-| worst of the 33 crossings (`make rejection`, four leaves extracted) | 0.77 | 1.82 | 2.29 |
-| worst of 30 seeds at ss_cold (`make rejection`, four leaves extracted) | 0.64 | 1.21 | 1.91 |
+| worst of the 33 crossings (`make rejection`, four leaves extracted) | 0.77 | 1.91 | 1.86 |
+| worst of 30 seeds at ss_cold (`make rejection`, four leaves extracted) | 0.63 | 0.58 | 1.60 |
 
-The 10 MHz stretch row is met everywhere. The 1 MHz one is not, because the sinks' residue changes sign between the corners and ISRC3X keeps its own DC term at ss_cold, and it stays pending. The crossings and seeds are in `doc/rejection_spread.rst`, from `make rejection` on 2026-12-25 with the same drawn cells (outside CI).
+The 10 MHz stretch row is met everywhere. The 1 MHz one is met at tt, ss_cold and ss_hot and missed at ff_hot and ff_cold, and it stays pending: the sinks carry the core's ripple, whose null lies at fewer core fingers at ff_cold than at ff_hot, and ISRC3X keeps its units' own drain ripple, which also reaches vbpf through their gate-drain overlap. Over the crossings the worst are the four with 1.62 V, the low resistor corner and a slow NMOS (0.95 to 1.91 %/V at 1 MHz), where the core runs at up to 67 uA and M2's cascodes come within 14 mV of leaving saturation; elsewhere the crossings read at most 0.80 %/V. The crossings and seeds are in `doc/rejection_spread.rst`, from `make rejection` on 2026-12-26 with the drawn cells of ffd1c6a (outside CI).
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -130,9 +131,9 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 62b2f70 the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of ffd1c6a the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit a56a9ef, with the trimmed variant, its trim register and the cancelling capacitors, took 14 min 18 s on 8 cores with 76.1 min of user and 7.6 min of system time, 83.6 core-minutes in all (GNU time around `.ci/run`), which leaves about 96 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (11 s), `signoff run` of `sevmir.toml` (6 min 49 s, of which 306 s for the benches and 102 s for the planted faults), `sevmir_blocks.toml` (33 s), `sevmir_core.toml` (15 s), `sevmir_macro.toml` (36 s) and `sevmir_trim.toml` (5 min 53 s, of which 321 s for the benches and 32 s for the planted faults). Every configuration's `spec/values.csv` was the same as in the run of 62b2f70 that the tables above name. The run of 62b2f70 took 14 min 42 s with 86.1 core-minutes, with another job's simulations on the machine during its first 3 minutes. The run of c4fce3f, before the capacitors, took 12 min 56 s with 75.1 core-minutes, and the run of 7341791, without the variant, 7 min 31 s with 41.5 core-minutes. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), and the 200 seeds of the trim search, about 9 core-seconds each. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit ffd1c6a, with the trimmed variant, its trim register, the cancelling capacitors and the guards, took 16 min 33 s on 8 cores with 89.1 min of user and 8.6 min of system time, 97.7 core-minutes in all (GNU time around `.ci/run`), which leaves about 82 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (14 s), `signoff run` of `sevmir.toml` (7 min 36 s, of which 350 s for the benches and 106 s for the planted faults), `sevmir_blocks.toml` (34 s), `sevmir_core.toml` (15 s), `sevmir_macro.toml` (41 s) and `sevmir_trim.toml` (7 min 9 s, of which 394 s for the benches and 35 s for the planted faults), from the times of the run's folders. The run of a56a9ef took 14 min 18 s with 83.6 core-minutes, the run of c4fce3f, before the capacitors, 12 min 56 s with 75.1 core-minutes, and the run of 7341791, without the variant, 7 min 31 s with 41.5 core-minutes. Why this run took 14 core-minutes more than the run of a56a9ef was not looked into: its circuit has two capacitor fingers more in the core and six fewer in the bank, and the machine's own speed between the runs was not measured. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), and the 200 seeds of the trim search, about 9 core-seconds each. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
 
 ## Trimmed variant
 
@@ -162,12 +163,12 @@ The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRI
 
 The trim bench (`benches/trim.py`, a command bench) powers the variant up at code 32 at 27 C and 1.8 V, reads ISNK1X, computes the code from the DAC's law, and runs that code and its two neighbours in one transient, keeping the one nearest 40 uA. It then powers up at that code at −40 and at 125 C, each at 1.62 V and stepped to 1.98 V once settled. That is four ngspice runs a corner or seed.
 
-The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit 62b2f70 on 2026-12-25, with the cancelling capacitors in the shared core and bank, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
+The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit ffd1c6a on 2026-12-26, with the cancelling capacitors and guards in the shared core and bank, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
 
 | Row | Limit | tt | Worst | At |
 |---|---|---|---|---|
 | ISNK1X after the trim, farthest from 40 uA of 27 C and both supply and temperature ends (`trim_core`) | 38 to 42 uA | 39.42 uA | 38.90 uA | ss_hot, −40 C, 1.62 V |
-| the same over 200 mismatch seeds at the tt process (`trim_mc`) | 38 to 42 uA | | 39.08 uA | seed 158 |
+| the same over 200 mismatch seeds at the tt process (`trim_mc`) | 38 to 42 uA | | 38.98 uA | seed 41 |
 | the same within 3% (`trim_core_stretch`, stretch) | 38.8 to 41.2 uA | 39.42 uA | 38.90 uA | ss_hot |
 | codes to spare at the nearer end of the DAC (`trim_range`) | ≥ 2 | 25 | 7 | ff_cold |
 | ISNK1X at 27 C after the trim against 40 uA (`trim_step`) | ±0.75% | −0.25% | 0.33% | ss_cold |
@@ -176,12 +177,12 @@ The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their f
 | ISNK2X against ISNK1X, 0.45 V to VDD (`trim_ratio_2x`) | ±3% | 0.34% | 0.61% | ff_cold |
 | ISNKH against ISNK1X, 0.45 V to VDD (`trim_ratio_half`) | ±3% | 0.34% | 0.61% | ff_cold |
 | ISRC3X against ISNK1X, 0 V to VDD − 0.45 V (`trim_ratio_3x`) | ±3% | −0.46% | −0.55% | ss_cold |
-| ISNK1X within 90% after a 10 us ramp crosses 1.62 V, codes 0, 32 and 63 (`trim_ramp`) | ≤ 20 us | 7.10 us | 9.57 us | ss_cold, code 0 |
-| ISNK1X within 90% after PD release, codes 0, 32 and 63 (`trim_release`) | ≤ 20 us | 7.84 us | 10.57 us | ss_cold, code 0 |
+| ISNK1X within 90% after a 10 us ramp crosses 1.62 V, codes 0, 32 and 63 (`trim_ramp`) | ≤ 20 us | 7.11 us | 9.61 us | ss_cold, code 0 |
+| ISNK1X within 90% after PD release, codes 0, 32 and 63 (`trim_release`) | ≤ 20 us | 7.84 us | 10.58 us | ss_cold, code 0 |
 | largest output's peak over its final current, ramp and release (`trim_ramp_peak`, `trim_release_peak`) | ≤ 2 | 1.00 | 1.00 | every corner and code |
 | supply current less the outputs, code 32, tt only (`trim_supply`) | ≤ 260 uA | 237.7 uA | | |
 | drift of any output before the function bench's reading (`trim_function_settled`) | ≤ 0.02% | 3.1e−6% | 1.1e−5% | ss_cold |
-| drift of ISNK1X before any of the search's readings (`trim_settled`) | ≤ 0.02% | 7.6e−6% | 1.8e−5% | ff_cold |
+| drift of ISNK1X before any of the search's readings (`trim_settled`) | ≤ 0.02% | 7.0e−6% | 1.6e−5% | ff_cold |
 
 The search's code and where each corner's worst deviation falls (trim bench, the same CI run):
 
@@ -193,7 +194,7 @@ The search's code and where each corner's worst deviation falls (trim bench, the
 | ss_hot | 51 | 40.00 uA | 0.80% | −2.76% | −40 C, 1.62 V |
 | ff_cold | 7 | 39.95 uA | 1.16% | −2.61% | 125 C, 1.62 V |
 
-The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. Over the 200 seeds at tt the code ranged from 18 to 32 (mean 25.1, σ 2.7 codes) and the worst deviation from −0.53 to −2.30% (mean −1.34%, σ 0.37%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
+The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. Over the 200 seeds at tt the code ranged from 15 to 33 (mean 24.9, σ 2.9 codes) and the worst deviation from −0.71 to −2.56% (mean −1.39%, σ 0.35%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
 
 The variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
 
@@ -209,7 +210,7 @@ In a product the code comes from `sevmir_trimreg` (`rtl/sevmir_trimreg.sv`), a 6
 | RSTN | input | low sets both registers to code 32 at once; it must be held low through power-up, since the latch holds no known code before it |
 | TRIM[5:0] | output | trim code to TRIM0 to TRIM5 of `sevmir_trim` |
 
-Three benches of `signoff/sevmir_trim.toml` carry the register, and their figures come from `.ci/run` on a clean clone of commit c4fce3f on 2026-12-25. The `logic` bench runs a self-checking Icarus testbench (`benches/trimreg_tb.sv`): reset with every output checked for unknown levels, codes 0, 32 and 63 and a walking one, a shift with no LOAD, a LOAD after three of six bits, and a reset while running. It made 42 checks with no failure, and the planted fault `trimreg_load_falling` (the latch on the falling edge of LOAD) failed it. The `flow` bench (`flow/run_flow.py`, `make flow`) hardens the register with the stock OpenROAD flow on sky130hd in a 50 × 50 um die and times the routed result at each Liberty corner with a 5% cell derate both ways. The trim load bench (`benches/trim_load.sp`) runs the same RTL in Icarus inside ngspice through `d_cosim` against the variant's transistors. It holds RSTN low through the 10 us ramp and loads codes 0, 32 and 63 through SCK, SDI and LOAD at 10 MHz, with a second macro held at code 32 as levels beside it.
+Three benches of `signoff/sevmir_trim.toml` carry the register, and their figures come from `.ci/run` on a clean clone of commit ffd1c6a on 2026-12-26. The `logic` bench runs a self-checking Icarus testbench (`benches/trimreg_tb.sv`): reset with every output checked for unknown levels, codes 0, 32 and 63 and a walking one, a shift with no LOAD, a LOAD after three of six bits, and a reset while running. It made 42 checks with no failure, and the planted fault `trimreg_load_falling` (the latch on the falling edge of LOAD) failed it. The `flow` bench (`flow/run_flow.py`, `make flow`) hardens the register with the stock OpenROAD flow on sky130hd in a 50 × 50 um die and times the routed result at each Liberty corner with a 5% cell derate both ways. The trim load bench (`benches/trim_load.sp`) runs the same RTL in Icarus inside ngspice through `d_cosim` against the variant's transistors. It holds RSTN low through the 10 us ramp and loads codes 0, 32 and 63 through SCK, SDI and LOAD at 10 MHz, with a second macro held at code 32 as levels beside it.
 
 | Figure (`flow` bench) | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
@@ -220,13 +221,13 @@ The routed register has 44 cells (12 flip-flops, 16 tap cells, 8 clock buffers a
 
 | Corner | ISNK1X, code 0 loaded | code 32 loaded | code 63 loaded | code 32 against static levels |
 |---|---|---|---|---|
-| tt | 53.06 uA | 37.32 uA | 29.03 uA | +0.00001% |
+| tt | 53.06 uA | 37.32 uA | 29.03 uA | +0.00002% |
 | ss_cold | 46.95 uA | 32.52 uA | 25.11 uA | +0.0001% |
-| ff_hot | 64.25 uA | 45.25 uA | 35.13 uA | −0.000005% |
-| ss_hot | 68.37 uA | 47.63 uA | 36.76 uA | −0.000005% |
+| ff_hot | 64.25 uA | 45.25 uA | 35.13 uA | −0.000003% |
+| ss_hot | 68.37 uA | 47.63 uA | 36.76 uA | −0.000004% |
 | ff_cold | 43.97 uA | 31.02 uA | 24.18 uA | +0.0002% |
 
-The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.8 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 9 core-seconds a corner and the flow about a minute of CPU time (the flow bench's own figure, 61.9 s in that run).
+The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.8 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 9 core-seconds a corner and the flow about a minute of CPU time (the flow bench's own figure, 78.6 s in that run).
 
 ## Use
 
