@@ -197,7 +197,8 @@ inject the opposite currents: 16 PMOS fingers of 2/3 um from vd2 to VDD in the
 core, and NMOS fingers to VSS on ps1 to ps3 (3 of 1/1 um each) in the bank,
 105 um2 of gate in all. The lines of the bank's filtered PMOS gates are
 guarded by VDD on metal2 and metal3, because a femtofarad from vbpf to VSS
-moved ISRC3X by about 0.16 %/V at 1 MHz at ss_cold. What is left at 1 MHz
+moved ISRC3X by about 0.16 %/V at 1 MHz at ss_cold (psrr bench on a copy of
+the extracted netlist). What is left at 1 MHz
 is 0.30 to 0.76 %/V over the corners: the sinks carry
 the core's ripple, which nulls at a smaller capacitor at ff_cold than at
 ff_hot, and ISRC3X its units' own drain ripple, which also reaches their

@@ -579,14 +579,14 @@ supply rejection's path on the landed macro.
        VDD plate over the bank's filter capacitors, and VDD guards beside
        the filtered PMOS gates' lines (row 57). The 10 MHz stretch row is
        met. The 1 MHz one stays pending after five attempts (design notes),
-       at 0.76 %/V at worst.
+       at 0.76 %/V at worst (CI run of ffd1c6a, four leaves extracted).
      - ``psrr_dc``, ``psrr_1mhz`` and ``psrr_10mhz`` and their stretch rows;
        ``make rejection`` (33 crossings and 30 seeds at ss_cold, outside CI,
        ``doc/rejection_spread.rst``).
    * - 57
      - The filtered PMOS gates vbpf and vcpf kept 2.8 and 6.9 fF to VSS in
        the bank's wiring, and vbpf's share alone moved ISRC3X by 0.45 %/V at
-       1 MHz at ss_cold. At the crossings with 1.62 V, the low resistor
+       1 MHz at ss_cold (psrr bench on a copy of the extracted netlist). At the crossings with 1.62 V, the low resistor
        corner and a slow NMOS, M2's cascodes come within 14 mV of leaving
        saturation and every output moves up to 1.9 %/V at 1 MHz.
      - minor

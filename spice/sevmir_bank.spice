@@ -79,8 +79,8 @@ xcfcn VSS vcnf VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=7.3 nf=12 ad=27.84 as=27.8
 * VDD also pushes current into VBB through xprc's drain junction. A capacitor on pr nulled that
 * share of the sinks, but the sinks carry the core's ripple too, and the two do not cancel at one
 * size at every corner. With vbpf and vcpf guarded, the core's capacitor alone leaves the sinks
-* at most 0.72 %/V at 1 MHz over the five corners, and one 4/2.5 um finger on pr gave 0.81, so pr
-* has none.
+* at most 0.76 %/V at 1 MHz over the five corners on the extracted cells, and one 4/2.5 um finger
+* on pr gave 0.86 at worst on a copy of their netlists, so pr has none.
 * The ISRC3X cascodes' overlap and drain junction inject into the output. Three 1/1 um
 * fingers on each drain gave the lowest worst-corner figure at 10 MHz with the bank's
 * capacitors alone (1.7 %/V at ss_cold). Four overshoot at ff_cold and two fall short at

@@ -44,9 +44,9 @@ xm4c VBN VCP p4 VDD sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=116 as=116 pd=804.
 
 * supply cancelling capacitor, gate on vd2, in the n-well beside the PMOS rows
 * It carries into vd2 the opposite of the VDD current that M2's cascode drains and M4c inject.
-* With the bank's filtered gates guarded from VSS, sixteen 2/3 um fingers leave the least 1 MHz
-* change of the worst output over the five corners on the extracted cells: 0.75 %/V, against
-* 0.80 with fifteen and 0.86 with fourteen.
+* With the bank's filtered gates guarded from VSS and no capacitor on pr, sixteen 2/3 um fingers
+* leave the least 1 MHz change of the worst output over the five corners: 0.76 %/V on the
+* extracted cells, where fifteen and fourteen gave 0.81 and 0.90 on copies of their netlists.
 xmcap VDD vd2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps

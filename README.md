@@ -59,7 +59,7 @@ Each bench runs at the five corners of the corner table below, and each row is j
 | Verilog-A model against the transistors, ISNK1X | ≤ 3% | 0.083% | 0.135% | ff_cold |
 | ISNK2X ratio error of the compiled model (the project's own row) | ±3% | −0.002% | −0.003% | ff_cold |
 
-The core current is 39.78 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.88% for ISNKH at ss_cold, least core current 25.4 uA). The mismatch figures moved by up to 0.17% against the run without the capacitors (c4fce3f) and 0.21% against the run of 62b2f70, because each capacitor's own mismatch draw shifts every seed's draws of the other devices, while the nominal ratio errors do not move. The same circuit, drawn again with two other sets of 200 seeds at ss_cold (`signoff sim ... function --seed 2` and `--seed 3`, outside CI), read −3.97% and −3.68% for ISNK1X and −4.42% and −3.85% for ISNKH, against −3.58% and −3.85% in CI, so a 200-seed figure carries about ±0.3% of its own. A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The schematic was last compared with the extracted leaves on the benches of commit f32047c, where only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin (design notes, "Supply rejection lost in the drawn bank").
+The core current is 39.78 uA at tt and 27 C. The mismatch rows run on the tt, ss_cold and ff_cold processes, and their worst is given. Of the stretch rows, the 0.5% line row is met (0.113% at ff_cold) and the 1.5 V Monte Carlo rows are met (worst −3.88% for ISNKH at ss_cold, least core current 25.4 uA). The mismatch figures moved by up to 0.17% against the run without the capacitors (c4fce3f) and 0.21% against the run of 62b2f70, because each capacitor's own mismatch draw shifts every seed's draws of the other devices, while the nominal ratio errors do not move. The same circuit, simulated again with two other draws of 200 seeds at ss_cold (`signoff sim signoff/sevmir.toml function --seed 2` and `--seed 3` on the CI clone of ffd1c6a, four leaves extracted, outside CI), read −3.97% and −3.68% for ISNK1X and −4.42% and −3.85% for ISNKH, against −3.58% and −3.85% in CI, so a 200-seed figure carries about ±0.3% of its own. A start-up figure of 0 us means that the core was already above 90% of its final current when VDD crossed 1.62 V. The schematic was last compared with the extracted leaves on the benches of commit f32047c, where only the supply rejection at 1 and 10 MHz moved by more than a tenth of its margin (design notes, "Supply rejection lost in the drawn bank").
 
 The locked rows of the drawn cells, from the same CI run, each at the five corners and both supply and temperature ends (20 runs):
 
@@ -93,7 +93,7 @@ The settled readings are also held at both supply and temperature ends of each c
 
 ### Supply rejection
 
-At 1 MHz the outputs used to carry the core's own current ripple: the two cascode drains that cross between the core's NMOS and PMOS sides (M2's cascodes on VBP, M4c on VBN) inject a current through their junctions and overlaps, and the self-bias loop gains it. Inside the bank ISRC3X's cascodes do the same into its output. A decoupling capacitor cannot stop an injected current, so small capacitors inject the opposite one: 16 PMOS fingers of 2/3 um from vd2 to VDD in the core and NMOS fingers to VSS on ps1 to ps3 (3 of 1/1 um each) in the bank, 105 um² of gate in all. A VDD plate of metal1 lies over the bank's filter capacitors, and VDD guards on metal2 and metal3 run beside the lines of the filtered PMOS gates vbpf and vcpf, which Magic's extraction had coupled to VSS by 2.77 and 6.9 fF (0.52 and 2.15 fF now): at ss_cold each fF on vbpf moved ISRC3X by about 0.16 %/V at 1 MHz. Every cell keeps its outline. The finger counts were set on the extracted leaves at the five corners (design notes). The reference's cascode injects into VBB too, and a capacitor on its source pr used to cancel that, but with the guards in place the core's capacitor alone gave the lower worst corner, so pr has none.
+At 1 MHz the outputs used to carry the core's own current ripple: the two cascode drains that cross between the core's NMOS and PMOS sides (M2's cascodes on VBP, M4c on VBN) inject a current through their junctions and overlaps, and the self-bias loop gains it. Inside the bank ISRC3X's cascodes do the same into its output. A decoupling capacitor cannot stop an injected current, so small capacitors inject the opposite one: 16 PMOS fingers of 2/3 um from vd2 to VDD in the core and NMOS fingers to VSS on ps1 to ps3 (3 of 1/1 um each) in the bank, 105 um² of gate in all. A VDD plate of metal1 lies over the bank's filter capacitors, and VDD guards on metal2 and metal3 run beside the lines of the filtered PMOS gates vbpf and vcpf, which Magic's extraction had coupled to VSS by 2.77 and 6.9 fF (extracted bank of 62b2f70; 0.52 and 2.15 fF in that of ffd1c6a): at ss_cold each fF on vbpf moved ISRC3X by about 0.16 %/V at 1 MHz (psrr bench on a copy of the extracted netlist with the couplings taken out). Every cell keeps its outline. The finger counts were set on the extracted leaves at the five corners (design notes). The reference's cascode injects into VBB too, and a capacitor on its source pr used to cancel that, but with the guards in place the core's capacitor alone gave the lower worst corner, so pr has none.
 
 | Worst output, %/V of VDD | DC | 1 MHz | 10 MHz |
 |---|---|---|---|
@@ -105,7 +105,7 @@ At 1 MHz the outputs used to carry the core's own current ripple: the two cascod
 | worst of the 33 crossings (`make rejection`, four leaves extracted) | 0.77 | 1.91 | 1.86 |
 | worst of 30 seeds at ss_cold (`make rejection`, four leaves extracted) | 0.63 | 0.58 | 1.60 |
 
-The 10 MHz stretch row is met everywhere. The 1 MHz one is met at tt, ss_cold and ss_hot and missed at ff_hot and ff_cold, and it stays pending: the sinks carry the core's ripple, whose null lies at fewer core fingers at ff_cold than at ff_hot, and ISRC3X keeps its units' own drain ripple, which also reaches vbpf through their gate-drain overlap. Over the crossings the worst are the four with 1.62 V, the low resistor corner and a slow NMOS (0.95 to 1.91 %/V at 1 MHz), where the core runs at up to 67 uA and M2's cascodes come within 14 mV of leaving saturation; elsewhere the crossings read at most 0.80 %/V. The crossings and seeds are in `doc/rejection_spread.rst`, from `make rejection` on 2026-12-26 with the drawn cells of ffd1c6a (outside CI).
+The 10 MHz stretch row is met everywhere. The 1 MHz one is met at tt, ss_cold and ss_hot and missed at ff_hot and ff_cold, and it stays pending: the sinks carry the core's ripple, whose null lies at fewer core fingers at ff_cold than at ff_hot, and ISRC3X keeps its units' own drain ripple, which also reaches vbpf through their gate-drain overlap. Over the crossings the worst are the four with 1.62 V, the low resistor corner and a slow NMOS (0.95 to 1.91 %/V at 1 MHz), where the core runs at up to 67 uA and M2's cascodes come within 14 mV of leaving saturation (operating point of the psrr bench at sf_hot_lo_rlow, four leaves extracted); elsewhere the crossings read at most 0.80 %/V. The crossings and seeds are in `doc/rejection_spread.rst`, from `make rejection` on 2026-12-26 with the drawn cells of ffd1c6a (outside CI).
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
