@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from sevmir_meas import ngspice, settle  # noqa: E402
+from sevmir_meas import figures, ngspice, settle  # noqa: E402
 
 TARGET = 40e-6
 MID_CODE = 32
@@ -63,9 +63,9 @@ xcp vcp vddl high sevmir_cascp
 .tran 0.2u {end} 0 0.2u
 .control
 set num_threads=1
-save i(vp1)
+save i(vp1) i(vp3) i(vdd)
 run
-write run.raw i(vp1)
+write run.raw i(vp1) i(vp3) i(vdd)
 .endc
 .end
 """
@@ -101,7 +101,8 @@ def bit_sources(codes):
 def simulate(folder, what, temp, codes, supplies, header, netlist):
     """One transient that powers up at codes[0] and supplies[0], then steps both every T_STEP.
 
-    Returns ISNK1X at the end of each step, and the largest drift over the 2 us before each reading.
+    Returns ISNK1X and the supply current less the outputs at the end of each step, and the
+    largest drift of ISNK1X over the 2 us before each reading.
     """
     ramp = [(0.0, 0.0)] + steps(supplies, T_RAMP, T_SUPPLY_EDGE)
     high = [(0.0, 0.0)] + steps([v - 0.2 for v in supplies], T_RAMP, T_SUPPLY_EDGE)
@@ -117,11 +118,14 @@ def simulate(folder, what, temp, codes, supplies, header, netlist):
     # The probe carries ISNK1X from its load into the macro.
     current = plot.vector("i(vp1)").real
 
+    supply = figures.supply_current(plot.vector("i(vdd)").real, plot.vector("i(vp3)").real)
+
     values = [float(np.interp(reading, time, current)) for reading in readings]
+    supplies = [float(np.interp(reading, time, supply)) for reading in readings]
     drift = max(settle.drift_before(time, [current], reading) for reading in readings)
     if min(values) < LEAST_OUTPUT:
         raise BenchError(f"{what}: ISNK1X is {min(values) * 1e6:.3g} uA, the macro did not start")
-    return values, drift
+    return values, supplies, drift
 
 
 def law_code(current, code):
@@ -141,7 +145,7 @@ def main():
     runs = 0
     try:
         # one power-up at the mid code, and the code from the DAC's law
-        (mid,), drift = simulate(out / "mid", "mid code at 27 C", TRIM_TEMP, [MID_CODE],
+        (mid,), _, drift = simulate(out / "mid", "mid code at 27 C", TRIM_TEMP, [MID_CODE],
                                  [TRIM_VDD], header, netlist)
         runs += 1
         exact = law_code(mid, MID_CODE)
@@ -149,18 +153,18 @@ def main():
 
         # that code and its two neighbours in one transient; the one nearest the target is kept
         neighbours = [guess - 1, guess, guess + 1]
-        values, step_drift = simulate(out / "neighbours", "codes at 27 C", TRIM_TEMP, neighbours,
+        values, supplies, step_drift = simulate(out / "neighbours", "codes at 27 C", TRIM_TEMP, neighbours,
                                       [TRIM_VDD] * 3, header, netlist)
         runs += 1
         drift = max(drift, step_drift)
         best = int(np.argmin([abs(value - TARGET) for value in values]))
-        code, trimmed = neighbours[best], values[best]
+        code, trimmed, supply = neighbours[best], values[best], supplies[best]
         lsb = (values[0] - values[2]) / 2 / values[1]
 
         # the ends, each powered up at the low supply and stepped to the high one
         readings = [trimmed]
         for temp in END_TEMPS:
-            values, step_drift = simulate(out / f"end_{temp:g}C", f"code {code} at {temp:g} C",
+            values, _, step_drift = simulate(out / f"end_{temp:g}C", f"code {code} at {temp:g} C",
                                           temp, [code, code], list(END_SUPPLIES), header, netlist)
             runs += 1
             drift = max(drift, step_drift)
@@ -181,6 +185,10 @@ def main():
     print(f"i_low_ua = {min(readings) * 1e6:.6g}")
     print(f"i_high_ua = {max(readings) * 1e6:.6g}")
     print(f"lsb_pct = {lsb * 100:.6g}")
+    # each end against the trimmed current, cold then hot, each at the low and the high supply
+    for (temp, level), value in zip([(t, v) for t in END_TEMPS for v in END_SUPPLIES], readings[1:]):
+        print(f"dev_{'cold' if temp < TRIM_TEMP else 'hot'}_{level * 100:.0f}_pct = {(value / trimmed - 1) * 100:.6g}")
+    print(f"i_supply_ua = {supply * 1e6:.6g}")
     print(f"drift_pct = {drift:.6g}")
     print(f"runs = {runs}")
     return 0

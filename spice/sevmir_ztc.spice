@@ -1,25 +1,36 @@
 * sevmir_ztc: temperature-compensated current and its 6-bit trim, into the VBPT diode
 * Junction areas assume 0.29 um of diffusion beside each gate edge.
 
-.subckt sevmir_ztc VDD VSS PD PDB VBN VBPT VCPT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt sevmir_ztc VDD VSS PD PDB VBN VCNC VBPT VCPT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * CTAT cell, xmc's VSG across rc from VDD
-* Half an M1 unit sinks about 20 uA from g. rc takes VSG/rc (about 7 uA at tt), which falls
-* as VSG does when hot, and xmc takes the rest. There is no loop: g is one diode node.
-* At ss, -40 C and 1.62 V the diode takes 1.2 V, which leaves xmt 0.42 V of VDS.
-xmt g VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.7 l=4 ad=3.973 as=3.973 pd=28.58 ps=28.58
-xrc1 VDD rc1 VDD sky130_fd_pr__res_high_po_0p35 l=40
-xrc2 rc1 rc2 VDD sky130_fd_pr__res_high_po_0p35 l=40
-xrc3 rc2 rc3 VDD sky130_fd_pr__res_high_po_0p35 l=40
-xrc4 rc3 g VDD sky130_fd_pr__res_high_po_0p35 l=40
-xmc g g VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* xmt, six 4.24/9 um fingers, sinks about 16 uA from g at tt. rc (four 41.9 um segments,
+* about 170 kOhm) takes VSG/rc, about 6 uA, which falls as VSG does when hot, and xmc takes
+* the rest. There is no loop: g is one diode node.
+* xmt and xmp are cascoded on the constant-gm VCN, because g and VBPT follow VDD and their
+* output conductance once moved ISNK1X by 3.4 %/V at ff_hot. The cascodes are wide, so that
+* xmt keeps 0.16 V of VDS at ss and -40 C, where g sits at 0.49 V with VDD at 1.62 V.
+xmtc g VCNC dt VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=6 ad=27.84 as=27.84 pd=195.5 ps=195.5
+xmt dt VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25.44 l=9 nf=6 ad=7.378 as=7.378 pd=54.36 ps=54.36
+xrc1 VDD rc1 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
+xrc2 rc1 rc2 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
+xrc3 rc2 rc3 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
+xrc4 rc3 g VDD sky130_fd_pr__res_high_po_0p35 l=41.9
+* xmc runs at low overdrive in sixteen 10/2 um fingers, so that its VSG sits below the VBPT
+* diode's. During a slow ramp xmt then keeps pace with xmp. At 40/2 um, g lagged VBPT by 0.2 V
+* and ISNK1X peaked at 1.57 times its final current after a 1 ms ramp at ff_hot and code 63.
+xmc g g VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
 
 * sum into the diode node
-* The PTAT copy sinks and twice xmc's current is taken off it, so the diode carries
-* (a - 2) I(xmt) + 2 VSG/rc with a = 2.29. Their widths null the first-order term at tt,
-* and the current is set so that tt trims near code 25, between ff_cold's 7 and ss_hot's 51.
-xmp VBPT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=31.4 l=4 nf=2 ad=9.106 as=9.106 pd=64.96 ps=64.96
-xmcc VBPT g VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* The PTAT copy xmp, fifteen of xmt's fingers, sinks and xmcc takes twice xmc's current off
+* it, so the diode carries (a - 2) I(xmt) + 2 VSG/rc with a = 15/6. The finger ratio and rc
+* null the first-order term at tt and set the current so that the corners trim at codes 8
+* to 51. xmt and xmp have over four times the gate area of the 13.7/4 and 31.4/4 um devices
+* they replace, which with the wide xmc and xmcc brought the code's spread over mismatch at
+* tt from 2.9 to 1.5 codes.
+xmpc VBPT VCNC dp VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=15 ad=69.6 as=69.6 pd=488.7 ps=488.7
+xmp dp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=63.6 l=9 nf=15 ad=18.44 as=18.44 pd=135.9 ps=135.9
+xmcc VBPT g VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=92.8 as=92.8 pd=658.6 ps=658.6
 
 * VBPT diode, wide-swing cascoded, three core fingers and the trim bits in parallel
 * The diode sets the bank's current against its 400/1 units, so its fixed part is built of the
