@@ -4,6 +4,10 @@ sevmir_trim trim load: codes 0, 32 and 63 shifted into the trim register and loa
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trimcode.spice
 
+* standard cells
+* signoff expands $PDK_ROOT here and puts the kit's own buf_2 in place of the whole netlist.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
 * supplies and clients
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 10u {vdd})
@@ -33,13 +37,25 @@ aout [t5_d t4_d t3_d t2_d t1_d t0_d] [l5 l4 l3 l2 l1 l0] tolevel
 .model register d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trimreg_cosim.vvp"] delay=10n
 .model tolevel dac_bridge(out_low=0 out_high=1)
 
-* trim bits at CMOS levels of VDD
-b0 t0 0 v = v(vdd) * v(l0)
-b1 t1 0 v = v(vdd) * v(l1)
-b2 t2 0 v = v(vdd) * v(l2)
-b3 t3 0 v = v(vdd) * v(l3)
-b4 t4 0 v = v(vdd) * v(l4)
-b5 t5 0 v = v(vdd) * v(l5)
+* register outputs at CMOS levels of VDD
+* The bridge's 0 and 1 are scaled by v(vdd) rather than set by its out_high, because the
+* reset code holds TRIM5 high while VDD is still ramping.
+b0 a0 0 v = v(vdd) * v(l0)
+b1 a1 0 v = v(vdd) * v(l1)
+b2 a2 0 v = v(vdd) * v(l2)
+b3 a3 0 v = v(vdd) * v(l3)
+b4 a4 0 v = v(vdd) * v(l4)
+b5 a5 0 v = v(vdd) * v(l5)
+
+* output buffers on the macro's VDD
+* We use buf_2 because each pin drives only one switch gate of a few fF, and a
+* non-inverting cell keeps the code's sense.
+xb0 a0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xb1 a1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xb2 a2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xb3 a3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xb4 a4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+xb5 a5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp t0 t1 t2 t3 t4 t5 sevmir_trim
 
@@ -77,9 +93,9 @@ xmp rvcp vddl high sevmir_cascp
 
 .control
 set num_threads=1
-save i(vp1) i(vr1) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+save i(vp1) i(vr1) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 run
-write trim_load.raw i(vp1) i(vr1) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5)
+write trim_load.raw i(vp1) i(vr1) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 .endc
 
 .end

@@ -16,6 +16,8 @@ from sevmir_meas import rawfile, settle  # noqa: E402
 CODES = (0, 32, 63)
 READINGS = (60e-6, 85e-6, 110e-6)
 WIDTH = 6
+
+# A buffer's output is a clean bit within 1% of VDD of a rail.
 LEVEL_TOLERANCE = 0.01
 
 
@@ -25,10 +27,11 @@ def fail(message):
 
 
 def loaded_code(plot, time, when):
-    """The code on the register's bridges at a reading, or None where a bit is not a clean 0 or 1."""
+    """The code on TRIM0 to TRIM5 at a reading, or None where a pin is not near a rail."""
+    supply = float(np.interp(when, time, plot.vector("v(vdd)").real))
     code = 0
     for bit in range(WIDTH):
-        level = float(np.interp(when, time, plot.vector(f"v(l{bit})").real))
+        level = float(np.interp(when, time, plot.vector(f"v(t{bit})").real)) / supply
         if min(abs(level), abs(level - 1)) > LEVEL_TOLERANCE:
             return None
         code += round(level) << bit
@@ -46,11 +49,11 @@ def main():
     if time[-1] < READINGS[-1] * (1 - 1e-6):
         fail(f"the run ends at {time[-1] * 1e6:.4g} us")
 
-    # A register that never ran leaves the bridges at their start, so each code is checked.
+    # A register that never ran or never loaded leaves the pins at one code, so each code is checked.
     for code, reading in zip(CODES, READINGS):
         seen = loaded_code(plot, time, reading)
         if seen != code:
-            fail(f"code {code} expected at {reading * 1e6:g} us, the register gives {seen}")
+            fail(f"code {code} expected at {reading * 1e6:g} us, the pins give {seen}")
     low, mid, high = [float(np.interp(reading, time, current)) for reading in READINGS]
     drift = max(settle.drift_before(time, [current], reading) for reading in READINGS)
     reference = float(np.interp(READINGS[1], time, static))
