@@ -7,7 +7,7 @@ sevmir_trim noise: current noise density of each output on its load, from a chec
 .param code=32
 
 * .noise needs an input source, so the macro's supply is given one. Only output noise is read.
-* The clients and the trim code keep their own supply.
+* The clients keep their own supply. The trim code is on the macro's VDD, as the trim register is.
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vdd}
 vcmn vcmn 0 {min(1.25, vdd - 0.3)}
@@ -15,7 +15,7 @@ vcasn low 0 0.2
 vcasp high 0 {vdd - 0.2}
 vpd pdin 0 0
 rpd pdin pd 5k
-xcode vddl t0 t1 t2 t3 t4 t5 sevmir_trimcode code={code}
+xcode vdd t0 t1 t2 t3 t4 t5 sevmir_trimcode code={code}
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp t0 t1 t2 t3 t4 t5 sevmir_trim
 

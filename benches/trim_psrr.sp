@@ -6,7 +6,8 @@ sevmir_trim psrr: output current change per volt of the macro's VDD, from a chec
 
 .param code=32
 
-* The macro's supply carries the signal. The clients and the trim code keep their own supply.
+* The macro's supply carries the signal, and so does the trim code, because the trim register
+* runs on the macro's VDD. The clients keep their own supply.
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vdd}
 vcmn vcmn 0 {min(1.25, vdd - 0.3)}
@@ -14,7 +15,7 @@ vcasn low 0 0.2
 vcasp high 0 {vdd - 0.2}
 vpd pdin 0 0
 rpd pdin pd 5k
-xcode vddl t0 t1 t2 t3 t4 t5 sevmir_trimcode code={code}
+xcode vdd t0 t1 t2 t3 t4 t5 sevmir_trimcode code={code}
 
 xdut vdd 0 pd snk1 snk2 snkh src3 vcn vcp t0 t1 t2 t3 t4 t5 sevmir_trim
 
