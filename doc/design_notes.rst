@@ -632,3 +632,125 @@ above their saturation voltage at sf_hot_lo_rlow (0.106 V of VDS against
 At the five corners they keep 74 mV (ff_hot) to 0.54 V. Their drain is VBP,
 which sits one PMOS VSG under VDD, so VCM would have to fall with VBP at
 high current and low supply to keep them saturated, and it does not yet.
+
+Trimmed variant: DC rejection of the compensation's core copies
+---------------------------------------------------------------
+
+The variant's psrr bench, once written, read ISNK1X moving 3.42 %/V of VDD at
+DC at ff_hot and code 32, and 0.80 to 1.41 %/V at the other corners, against
+the 1 %/V row. A copy of the compensation with 0 V probes on every branch
+(AC from the bench's operating point) showed the cause. Both xmt's drain g
+and xmp's drain VBPT sit one PMOS VSG below VDD, so they follow it. At
+ff_hot and 1.62 V xmt had 0.57 V of VDS and its current moved 5.4 %/V, xmp
+at 0.78 V moved 3.4 %/V, and the diode current, xmp's less twice xmc's,
+moved -3.5 %/V. The two terms cancel only when both devices have the same
+output conductance, which held at no corner.
+
+1. NMOS cascodes on the constant-gm bias generator's VCN (VCNC), which
+   nothing used in the variant, at the bank's sink cascode density (30/0.5
+   um for 20 uA). VCNC sits at 0.81 V at ss_cold, so the cascodes left xmt
+   0.12 V of VDS there and 0.25 V at ff_hot. xmt was in triode, its current
+   still moved 2.3 %/V at ff_hot, and the worst output read 1.06 %/V at DC.
+2. Cascodes four times as wide, 16/1 um for each finger of xmt and xmp.
+   xmt keeps 0.16 V at ss_cold and 0.30 V at ff_hot, and the worst output
+   reads 0.68 %/V at DC (ISRC3X at ss_cold and code 63), 0.33 to 0.68 over
+   the corners and codes with the final compensation. This was kept.
+
+Trimmed variant: code spread over mismatch
+-----------------------------------------
+
+The trim code spread by 2.9 codes (one sigma) over the 200 seeds of
+``trim_mc``, and ff_cold trimmed at code 7, so a fast part with high
+resistors had about a 2% chance of running out of codes. The largest term
+was the subtraction's PMOS pair xmc and xmcc at 20/1 and 40/1 um, then xmt
+and xmp. With four times their gate area at the same W/L (xmt six fingers
+of 4.63/8 um and xmp fourteen, xmc and xmcc 40/2 and 80/2 um) the code's law
+spread by 1.67 codes over 30 seeds at tt (trim bench, ``signoff sim`` with
+``--samples 30``). The first-order term and the level were set again from
+the trim bench at the five corners, with rc's segments and the finger width
+as the two knobs. A linear fit to two of those runs gave the two terms'
+temperature slopes, about +0.33 %/K for the PTAT copy and -0.15 %/K for
+VSG/rc.
+
+Trimmed variant: peak after a slow ramp
+---------------------------------------
+
+After a 1 ms ramp at ff_hot and code 63 ISNK1X peaked at 1.57 times its
+final current with the cascodes and the 40/2 um xmc (1.45 before them).
+With VDD at 1.13 V during the ramp the core already runs, but xmc's VSG is
+0.2 V larger than the VBPT diode's, so g sat at 0.14 V and VBPT at 0.28 V.
+xmt starved while xmp did not, xmc carried almost nothing, and nothing was
+taken off xmp's current. xmc and xmcc are now sixteen and thirty-two 10/2 um
+fingers, at low overdrive, so that xmc's VSG is within 0.08 V of the
+diode's (0.91 and 0.84 V at ff_hot and 1.62 V) and g follows VBPT through
+the ramp (0.24 and 0.32 V at 1.13 V). The peak is at most 1.05 (ff_hot,
+code 63). At low overdrive VSG/rc falls faster with temperature
+(about -0.21 %/K), so the PTAT weight went up to 15/6 with six fingers of
+4.24/9 um for xmt, and rc to four 41.9 um segments. The code's law then
+spread by 1.49 codes over 30 seeds at tt.
+
+Trimmed variant: supply current at code 0
+-----------------------------------------
+
+With the weights of the first retune (xmp/xmt of 7/3 and xmt near 19 uA)
+the supply current less the outputs read 261.6 uA at tt and code 0 against
+the 260 uA row (function bench). The compensation drew 66 uA, because xmt
+must carry more than twice VSG/rc to keep xmc running at ss_cold. A larger
+xmp/xmt ratio gives the same PTAT term from less xmt current, so 12/5 and
+then 15/6 brought xmt to about 16 uA and the supply current at code 0 to
+250.1 uA, with xmc still at 4.4 uA at ss_cold.
+
+Trimmed variant: rejection read with the trim code on a quiet supply
+--------------------------------------------------------------------
+
+The first variant psrr deck fed the trim code from the clients' supply, so
+the DAC's NMOS switches had quiet gates while VBPT, their source, rode on
+VDD. Their gate capacitance injected into VBPT, and the 1 MHz figure rose
+with the code, to 2.05 %/V at ss_hot and code 63. The trim register runs on
+the macro's VDD, so the psrr and noise decks now take the code from VDD,
+and the same case reads 0.93 %/V. The ISRC3X load's PMOS pair, 2 x 100/0.5
+um, also put its tail at 1.18 V at ss_cold and code 0, where ISRC3X carries
+143 uA, which is above VDD - 0.45 V, so the operating point check refused it.
+The psrr deck's pair is 150 um wide.
+
+Trimmed variant: output resistance read before settling
+-------------------------------------------------------
+
+The variant's rout bench first stepped the client tail at 40 us, as the
+macro's does. At ss_cold ISNK1X was still settling from power-up and moved
+about 0.4 nA between 35 and 39 us, 1.5% of the 23 nA that the step causes,
+so the bench read 7.57 MOhm where the settled value is 7.68. The step now
+comes at 60 us and the readings are at 59 and 89 us.
+
+Trimmed variant: rejection at 1 MHz
+-----------------------------------
+
+With the code on VDD the variant's outputs moved 0.49 to 1.36 %/V at 1 MHz
+(psrr bench, five corners, codes 0, 32 and 63), against the stretch row's
+0.6. At ff_hot and code 63 the diode current moved 3.2 %/V at 1 MHz, the
+difference of xmp's 5.0 %/V, which follows the core's 5.5 mV per volt of
+ripple on VBN and xmpc's drain junction, and xmcc's 6.4 %/V, which follows
+g. The constant-gm macro at ff_hot reads 0.70 %/V on ISNK1X with 1.3 mV per
+volt between VDD and VBP, where the variant had 2.0 mV per volt between VDD
+and VBPT. Each attempt below was read as the worst output over the five
+corners and three codes.
+
+1. An RC filter of three 40 um res_high_po segments into xmt's and xmp's
+   gates took VBN's ripple away: 0.75 to 1.59 %/V, because the two terms no
+   longer cancelled.
+2. The same filter with NMOS capacitors (2/2 um fingers) from g to VSS,
+   which inject into g a current that follows VDD, 4 to 10 fingers, and
+   with five segments: at best 0.98 %/V.
+3. The NMOS capacitor alone, 3 to 8 fingers: at best 0.89 %/V with five.
+   ss_cold and ff_cold wanted different sizes, because g sits at 0.49 V at
+   ss_cold, below the NMOS threshold, where the capacitor is not inverted.
+4. A PMOS capacitor from the variant's VCP to VDD in the second bias
+   generator (25/4 and 50/4 um), since VCP lags VDD by 9% at 1 MHz at
+   ss_cold against the macro's 6%: 0.89 went to 0.83 %/V only, and it was
+   not kept.
+5. A MiM capacitor (sky130_fd_pr__cap_mim_m3_1) from g to VSS, whose value
+   does not move with g, from 6 to 12 um square: 0.97, 0.84, 0.76, 0.78 and
+   0.90 %/V at 6, 7, 7.5, 8 and 8.5 um, and over 1 %/V from 10 um. 7.5 um
+   was kept: 0.25 to 0.76 %/V, the worst at ss_cold and ff_hot at code 63.
+
+The stretch row stays in the pending list at 0.76 %/V.

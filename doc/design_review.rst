@@ -33,7 +33,10 @@ the landed macro with all four leaves drawn. Rows 43 and 47 concern the
 trimmed variant. Rows 48 to 55 come from the fourth review, of the plan's
 trimmed variant, and were taken up when the variant was built on
 transistors and then with its trim register. Row 56 comes from a trace of the
-supply rejection's path on the landed macro.
+supply rejection's path on the landed macro. Rows 58 to 64 come from a sixth
+review, held on the landed trimmed variant with its trim register, and are
+covered by rows of ``signoff/sevmir_trim.toml``, run on the variant with the
+four shared leaves extracted and its two own blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -597,3 +600,73 @@ supply rejection's path on the landed macro.
        they keep 74 mV or more.
      - ``psrr_1mhz`` and its stretch row; ``make rejection``
        (``doc/rejection_spread.rst``).
+   * - 58
+     - The README gave the variant's CTAT resistor rc as 80 kOhm, where it
+       was four res_high_po 0.35 um segments of 40 um, about 160 kOhm.
+     - serious
+     - The README gives rc as built, four 41.9 um segments, about 170 kOhm
+       (VSG over rc's current at tt, psrr bench's operating point).
+     - Read against ``spice/sevmir_ztc.spice``; the variant's datasheet
+       section is not written yet.
+   * - 59
+     - The trim code spread by 2.9 codes over 200 seeds at tt and ff_cold
+       trimmed at code 7, so fast parts with high resistors could run out of
+       codes. The subtraction's pair xmc and xmcc was the largest term.
+     - serious
+     - xmt and xmp at over four times their gate area, xmc and xmcc as
+       sixteen and thirty-two 10/2 um fingers, and the weights set again.
+       The code now spreads by 1.5 codes at tt, 1.3 at ff_cold and 1.8 at
+       ss_hot. ff_cold trims at code 8 and ss_hot at 51, each more than 4
+       sigma of its process's spread from the end. Six bits at an offset of
+       75 serve, so no seventh bit was added.
+     - ``trim_range_mc`` and ``trim_core_mc`` over 30 seeds at the ff_cold
+       and ss_hot processes; ``trim_mc``, ``trim_range`` and ``trim_core``.
+   * - 60
+     - The variant's rejection at DC reached 3.5 %/V at ff_hot, because
+       xmt's and xmp's drains follow VDD.
+     - minor
+     - xmt and xmp cascoded on the constant-gm bias generator's VCN, with
+       wide cascodes that leave xmt 0.16 V at ss_cold (design notes). A
+       psrr bench reads all four outputs from an operating point that it
+       checks, at codes 0, 32 and 63, with the trim code on the macro's VDD.
+       A MiM capacitor on the CTAT node g brings the 1 MHz figure from 1.36
+       to 0.76 %/V at worst. The 1 MHz stretch row stays pending after five
+       attempts (design notes).
+     - ``trim_psrr_dc``, ``trim_psrr_1mhz``, ``trim_psrr_10mhz`` and their
+       stretch rows.
+   * - 61
+     - The variant lacked the macro's rows: start-up after a 1 ms ramp and
+       its peak (1.45x at ff_hot and code 63), line, output resistance,
+       ratio mismatch, rejection and noise.
+     - minor
+     - The rows stand in the variant's configuration. The 1 ms peak came
+       from xmt starving before xmp while VDD is low, and a wide xmc holds
+       it to 1.05x (design notes).
+     - ``trim_ramp_1ms``, ``trim_ramp_1ms_peak`` and the peak stretch rows,
+       ``trim_line``, ``trim_rout``, ``trim_mc_2x``, ``trim_mc_half``,
+       ``trim_mc_3x`` and ``trim_mc_start`` (200 seeds at ss_cold), the
+       psrr rows and ``trim_noise_1x_10k``, ``trim_noise_1x_rms``,
+       ``trim_noise_3x_10k`` and ``trim_noise_3x_rms``.
+   * - 62
+     - The variant's supply row was read at code 32, while code 0 draws the
+       most, 259.4 uA at tt against 260.
+     - minor
+     - The row is read at code 0, and the trim bench prints the figure at
+       the trimmed code. A larger PTAT ratio lets xmt run at 16 uA, which
+       brings code 0 to 250 uA (design notes).
+     - ``trim_supply`` at code 0 and ``trim_supply_trimmed``.
+   * - 63
+     - The step at the DAC's major carry has a sigma of about a third of an
+       LSB, and ``trim_step`` was judged at the corners only.
+     - minor
+     - ``trim_step`` is held over the 200 seeds of ``trim_mc`` too. Each
+       bit's fingers will be spread about the array's centre when the DAC is
+       drawn.
+     - ``trim_step_mc``.
+   * - 64
+     - The trim load bench drove the trim pins from behavioural sources,
+       with no driver resistance and no standard-cell edge.
+     - minor
+     - The register's outputs drive TRIM0 to TRIM5 through the kit's
+       sky130_fd_sc_hd__buf_2 cells, as transistors on the macro's VDD.
+     - ``trim_load_mid``, ``trim_load_order`` and ``trim_load_settled``.

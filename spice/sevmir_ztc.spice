@@ -16,10 +16,17 @@ xrc1 VDD rc1 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
 xrc2 rc1 rc2 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
 xrc3 rc2 rc3 VDD sky130_fd_pr__res_high_po_0p35 l=41.9
 xrc4 rc3 g VDD sky130_fd_pr__res_high_po_0p35 l=41.9
-* xmc runs at low overdrive in sixteen 10/2 um fingers, so that its VSG sits below the VBPT
-* diode's. During a slow ramp xmt then keeps pace with xmp. At 40/2 um, g lagged VBPT by 0.2 V
-* and ISNK1X peaked at 1.57 times its final current after a 1 ms ramp at ff_hot and code 63.
+* xmc runs at low overdrive in sixteen 10/2 um fingers, so that its VSG comes within 0.08 V of
+* the VBPT diode's and xmt keeps pace with xmp during a slow ramp. At 40/2 um, g lagged VBPT by
+* 0.2 V and ISNK1X peaked at 1.57 times its final current after a 1 ms ramp at ff_hot, code 63.
 xmc g g VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+
+* supply cancelling capacitor on g
+* g follows VDD, so this draws a current that cancels, at about 1 MHz, what the core's ripple
+* on VBN and xmtc's drain put into the diode through xmc and xmcc. 7.5 um gave the least 1 MHz
+* change of the worst output over the corners and codes, 0.76 %/V against 1.36 with none. A
+* MOS capacitor here swung with its inversion, since g sits below an NMOS Vth at ss and -40 C.
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * sum into the diode node
 * The PTAT copy xmp, fifteen of xmt's fingers, sinks and xmcc takes twice xmc's current off

@@ -152,7 +152,7 @@ CI's budget is CPU time, at most 180 core-minutes of user and system time on a c
              TRIM0 to TRIM5
 ```
 
-The core, its start-up and its bias generator stay on VBP and VCP, so loading a code moves nothing in the core. In `sevmir_ztc` a half-unit copy of the core current sinks a node g that is fed from VDD by a PMOS diode (xmc) and a resistor (rc, 80 kOhm of res_high_po) in parallel, so rc carries VSG/rc, which falls by about a fifth from −40 to 125 C, and the diode carries the rest. A PTAT copy of the core current sinks the VBPT diode node and twice xmc's current is taken off it, so the diode carries (a − 2)·I + 2·VSG/rc with a = 2.29. The cell has no loop of its own. The VBPT diode is a wide-swing cascoded PMOS diode of three 50/1 um fingers, as the bank's units are drawn, with six switched bits of 2^k fingers of 4/2 um in parallel, so each output goes as 1/(75 + code) and the LSB is 1.3% at code 0 and 0.7% at code 63. `sevmir_trimbias` makes the bank's cascode gates from VBPT with three 5 uA branches, half of the constant-gm bias generator's, and these are the variant's VCN and VCP. Its VCP branch runs from an uncascoded copy on VBPT, so it needs no kick of its own, and the start-up's kick is not brought out of `sevmir_startup`. The variant's new blocks are not drawn yet, and every device has the finger geometry that it will have.
+The core, its start-up and its bias generator stay on VBP and VCP, so loading a code moves nothing in the core. In `sevmir_ztc` a copy of the core current (xmt, six NMOS fingers of 4.24/9 um, about 16 uA at tt) sinks a node g that is fed from VDD by a PMOS diode (xmc, sixteen fingers of 10/2 um) and a resistor (rc, four res_high_po 0.35 um segments of 41.9 um, about 170 kOhm) in parallel, so rc carries VSG/rc, which falls as VSG does when hot, and the diode carries the rest. A PTAT copy of fifteen of xmt's fingers (xmp) sinks the VBPT diode node and xmcc, twice xmc, takes twice xmc's current off it, so the diode carries (a − 2)·I + 2·VSG/rc with a = 2.5. xmt and xmp are cascoded on the constant-gm bias generator's VCN, because g and VBPT follow VDD, and a MiM capacitor of 7.5 × 7.5 um from g to VSS cancels part of the supply ripple that reaches the diode near 1 MHz. The cell has no loop of its own. The VBPT diode is a wide-swing cascoded PMOS diode of three 50/1 um fingers, as the bank's units are drawn, with six switched bits of 2^k fingers of 4/2 um in parallel, so each output goes as 1/(75 + code) and the LSB is 1.3% at code 0 and 0.7% at code 63. `sevmir_trimbias` makes the bank's cascode gates from VBPT with three 5 uA branches, half of the constant-gm bias generator's, and these are the variant's VCN and VCP. Its VCP branch runs from an uncascoded copy on VBPT, so it needs no kick of its own, and the start-up's kick is not brought out of `sevmir_startup`. The variant's new blocks are not drawn yet, and every device has the finger geometry that it will have.
 
 | Port | Direction | Function |
 |---|---|---|
