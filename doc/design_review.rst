@@ -615,9 +615,9 @@ four shared leaves extracted and its two own blocks on their schematics.
      - serious
      - xmt and xmp at over four times their gate area, xmc and xmcc as
        sixteen and thirty-two 10/2 um fingers, and the weights set again.
-       The code now spreads by 1.5 codes at tt, 1.3 at ff_cold and 1.8 at
-       ss_hot. ff_cold trims at code 8 and ss_hot at 51, each more than 4
-       sigma of its process's spread from the end. Six bits at an offset of
+       The code now spreads by 1.5 codes at tt, 1.2 at ff_cold and 1.7 at
+       ss_hot (CI run of 10df8d0). ff_cold trims at code 8 and ss_hot at 51,
+       each more than 4 sigma of its process's spread from the end. Six bits at an offset of
        75 serve, so no seventh bit was added.
      - ``trim_range_mc`` and ``trim_core_mc`` over 30 seeds at the ff_cold
        and ss_hot processes; ``trim_mc``, ``trim_range`` and ``trim_core``.

@@ -131,9 +131,9 @@ Every short bench (function, powerup, pdrelease, ratio, rout, line, psrr) was ru
 
 The model rows come from the model bench, which fits `model/sevmir.va` at each corner to transistor runs of the macro with the four leaves extracted and compares the compiled model with them (`doc/datasheet.rst`, section Model).
 
-The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of ffd1c6a the variant's `signoff/sevmir_trim.toml` ends in `SIGNOFF PASS` too. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz of each macro, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 10df8d0 all four end in `SIGNOFF PASS` again, and so does the variant's `signoff/sevmir_trim.toml`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit ffd1c6a, with the trimmed variant, its trim register, the cancelling capacitors and the guards, took 16 min 33 s on 8 cores with 89.1 min of user and 8.6 min of system time, 97.7 core-minutes in all (GNU time around `.ci/run`), which leaves about 82 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (14 s), `signoff run` of `sevmir.toml` (7 min 36 s, of which 350 s for the benches and 106 s for the planted faults), `sevmir_blocks.toml` (34 s), `sevmir_core.toml` (15 s), `sevmir_macro.toml` (41 s) and `sevmir_trim.toml` (7 min 9 s, of which 394 s for the benches and 35 s for the planted faults), from the times of the run's folders. The run of a56a9ef took 14 min 18 s with 83.6 core-minutes, the run of c4fce3f, before the capacitors, 12 min 56 s with 75.1 core-minutes, and the run of 7341791, without the variant, 7 min 31 s with 41.5 core-minutes. Why this run took 14 core-minutes more than the run of a56a9ef was not looked into: its circuit has two capacitor fingers more in the core and six fewer in the bank, and the machine's own speed between the runs was not measured. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), and the 200 seeds of the trim search, about 9 core-seconds each. Before the decks' steps were fitted to their readings, a clean clone of commit 49584dd took 14 min 43 s with 88.5 min of user and 4.9 min of system time. That figure was recorded for the fifth design review and was not measured again here.
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit 10df8d0, with the variant's repaired compensation and its new rows, took 17 min 11 s on 8 cores with 102.0 min of user and 5.2 min of system time, 107.2 core-minutes in all (GNU time around `.ci/run`, with an empty HOME), which leaves about 73 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (12 s), `signoff run` of `sevmir.toml` (7 min 3 s, of which 318 s for the benches and 105 s for the planted faults), `sevmir_blocks.toml` (32 s), `sevmir_core.toml` (13 s), `sevmir_macro.toml` (34 s) and `sevmir_trim.toml` (8 min 36 s, of which 484 s for the benches and 32 s for the planted faults), from the times of the run's folders. The run of ffd1c6a took 16 min 33 s with 97.7 core-minutes, and a run of 5200070, the same circuit without the compensation's capacitor, 15 min 22 s with 95.1 core-minutes. Why the last run took 12 core-minutes more than that one was not looked into: the variant gained one capacitor, and the machine's own speed between the runs was not measured. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), the 260 seeds of the trim search, about 9 core-seconds each, and the variant's 200 mismatch decks at ss_cold, about 3 core-seconds each (one deck timed by hand).
 
 ## Trimmed variant
 
@@ -163,38 +163,63 @@ The subcircuit is `sevmir_trim VDD VSS PD ISNK1X ISNK2X ISNKH ISRC3X VCN VCP TRI
 
 The trim bench (`benches/trim.py`, a command bench) powers the variant up at code 32 at 27 C and 1.8 V, reads ISNK1X, computes the code from the DAC's law, and runs that code and its two neighbours in one transient, keeping the one nearest 40 uA. It then powers up at that code at −40 and at 125 C, each at 1.62 V and stepped to 1.98 V once settled. That is four ngspice runs a corner or seed.
 
-The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit ffd1c6a on 2026-12-26, with the cancelling capacitors and guards in the shared core and bank, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise.
+The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their figures come from `.ci/run` on a clean clone of commit 10df8d0 on 2026-12-26, with the four leaves shared with `sevmir` extracted (capacitance only) and `sevmir_ztc` and `sevmir_trimbias` on their schematics, so signoff marks them "met on the schematic". The variant's top cell is not drawn, so its benches carry no strap loads. Each row runs at the five corners unless it says otherwise, and a figure is the worst over them.
 
 | Row | Limit | tt | Worst | At |
 |---|---|---|---|---|
-| ISNK1X after the trim, farthest from 40 uA of 27 C and both supply and temperature ends (`trim_core`) | 38 to 42 uA | 39.42 uA | 38.90 uA | ss_hot, −40 C, 1.62 V |
-| the same over 200 mismatch seeds at the tt process (`trim_mc`) | 38 to 42 uA | | 38.98 uA | seed 41 |
-| the same within 3% (`trim_core_stretch`, stretch) | 38.8 to 41.2 uA | 39.42 uA | 38.90 uA | ss_hot |
-| codes to spare at the nearer end of the DAC (`trim_range`) | ≥ 2 | 25 | 7 | ff_cold |
-| ISNK1X at 27 C after the trim against 40 uA (`trim_step`) | ±0.75% | −0.25% | 0.33% | ss_cold |
-| LSB at the trimmed code (`trim_lsb`) | ≤ 1.5% | 0.99% | 1.16% | ss_cold |
+| ISNK1X after the trim, farthest from 40 uA of 27 C and both supply and temperature ends (`trim_core`) | 38 to 42 uA | 39.59 uA | 38.84 uA | ss_hot, −40 C, 1.62 V |
+| the same over 200 mismatch seeds at the tt process (`trim_mc`) | 38 to 42 uA | | 39.08 uA | seed 77 |
+| the same over 30 seeds each at the ff_cold and ss_hot processes (`trim_core_mc`) | 38 to 42 uA | | 38.73 uA | ss_hot, seed 11 |
+| the same within 3% (`trim_core_stretch`, stretch) | 38.8 to 41.2 uA | 39.59 uA | 38.84 uA | ss_hot |
+| codes to spare at the nearer end of the DAC (`trim_range`) | ≥ 2 | 25 | 8 | ff_cold |
+| the same over 30 seeds each at the ff_cold and ss_hot processes (`trim_range_mc`) | ≥ 2 | | 6 | ff_cold, seed 12 |
+| ISNK1X at 27 C after the trim against 40 uA (`trim_step`) | ±0.75% | 0.38% | 0.38% | tt and ff_hot |
+| the same over the 200 seeds of `trim_mc` (`trim_step_mc`) | ±0.75% | | 0.56% | seed 26 |
+| LSB at the trimmed code (`trim_lsb`) | ≤ 1.5% | 0.99% | 1.17% | ss_cold |
 | ISNK2X, ISNKH and ISRC3X against ISNK1X on their loads, code 32 (`trim_ratio`) | ±3% | −0.40% | −0.53% | ss_cold |
-| ISNK2X against ISNK1X, 0.45 V to VDD (`trim_ratio_2x`) | ±3% | 0.34% | 0.61% | ff_cold |
-| ISNKH against ISNK1X, 0.45 V to VDD (`trim_ratio_half`) | ±3% | 0.34% | 0.61% | ff_cold |
+| ISNK2X against ISNK1X, 0.45 V to VDD (`trim_ratio_2x`) | ±3% | 0.34% | 0.60% | ff_cold |
+| ISNKH against ISNK1X, 0.45 V to VDD (`trim_ratio_half`) | ±3% | 0.34% | 0.60% | ff_cold |
 | ISRC3X against ISNK1X, 0 V to VDD − 0.45 V (`trim_ratio_3x`) | ±3% | −0.46% | −0.55% | ss_cold |
-| ISNK1X within 90% after a 10 us ramp crosses 1.62 V, codes 0, 32 and 63 (`trim_ramp`) | ≤ 20 us | 7.11 us | 9.61 us | ss_cold, code 0 |
-| ISNK1X within 90% after PD release, codes 0, 32 and 63 (`trim_release`) | ≤ 20 us | 7.84 us | 10.58 us | ss_cold, code 0 |
-| largest output's peak over its final current, ramp and release (`trim_ramp_peak`, `trim_release_peak`) | ≤ 2 | 1.00 | 1.00 | every corner and code |
-| supply current less the outputs, code 32, tt only (`trim_supply`) | ≤ 260 uA | 237.7 uA | | |
-| drift of any output before the function bench's reading (`trim_function_settled`) | ≤ 0.02% | 3.1e−6% | 1.1e−5% | ss_cold |
-| drift of ISNK1X before any of the search's readings (`trim_settled`) | ≤ 0.02% | 7.0e−6% | 1.6e−5% | ff_cold |
+| ISNK2X, ISNKH and ISRC3X against ISNK1X, mean and 3σ of 200 seeds at the ss_cold process, 1.62 V, −40 C, code 32 (`trim_mc_2x`, `trim_mc_half`, `trim_mc_3x`) | ±5% | | 2.03%, −2.48%, −3.61% | ss_cold |
+| least ISNK1X of those seeds (`trim_mc_start`) | ≥ 16 uA | | 31.1 uA | seed 124 |
+| ISNK1X within 90% after a 10 us ramp crosses 1.62 V, codes 0, 32 and 63 (`trim_ramp`) | ≤ 20 us | 7.73 us | 10.85 us | ss_cold, code 0 |
+| the same after a 1 ms ramp (`trim_ramp_1ms`) | ≤ 20 us | 0 us | 0 us | every corner and code |
+| ISNK1X within 90% after PD release, codes 0, 32 and 63 (`trim_release`) | ≤ 20 us | 8.48 us | 11.85 us | ss_cold, code 0 |
+| largest output's peak over its final current after a 10 us ramp, a 1 ms ramp and a PD release (`trim_ramp_peak`, `trim_ramp_1ms_peak`, `trim_release_peak`) | ≤ 2 (stretch 1.1) | 1.00 | 1.05 | ff_hot, 1 ms ramp, code 63 |
+| ISNK1X change from 1.62 to 1.98 V at 27 C, code 32 (`trim_line`) | ≤ 2% (stretch 0.5%) | 0.11% | 0.12% | ff_cold |
+| ISNK1X output resistance at 0.6 V, code 32 (`trim_rout`) | ≥ 2 MOhm | 7.5 MOhm | 6.3 MOhm | ff_hot |
+| largest change of the four outputs per volt of VDD at DC, codes 0, 32 and 63 (`trim_psrr_dc`) | ≤ 1 %/V | 0.43 %/V | 0.68 %/V | ss_cold, code 63 |
+| the same at 1 MHz (`trim_psrr_1mhz`) | ≤ 5 %/V (stretch 0.6) | 0.43 %/V | 0.76 %/V | ff_hot, code 63 |
+| the same at 10 MHz (`trim_psrr_10mhz`) | ≤ 10 %/V (stretch 6) | 2.91 %/V | 3.27 %/V | ss_cold, code 63 |
+| ISNK1X noise density at 10 kHz, code 32 (`trim_noise_1x_10k`) | ≤ 54.5 pA/√Hz | 43.6 | 49.5 | ss_hot |
+| ISNK1X noise, 1 kHz to 1 MHz (`trim_noise_1x_rms`) | ≤ 20.1 nA rms | 15.4 | 18.2 | ss_hot |
+| ISRC3X noise density at 10 kHz (`trim_noise_3x_10k`) | ≤ 166.5 pA/√Hz | 129.6 | 151.3 | ss_hot |
+| ISRC3X noise, 1 kHz to 1 MHz (`trim_noise_3x_rms`) | ≤ 52.3 nA rms | 38.3 | 47.5 | ss_hot |
+| supply current less the outputs at code 0, tt only (`trim_supply`) | ≤ 260 uA | 250.1 uA | | |
+| the same at the trimmed code, code 25 (`trim_supply_trimmed`) | ≤ 260 uA | 231.7 uA | | |
+| drift of any output before the function bench's reading (`trim_function_settled`), and of ISNK1X before the search's readings (`trim_settled`) | ≤ 0.02% | 7.4e−6% | 1.8e−5% | ff_cold |
+
+The psrr bench reads the four outputs from an operating point that it checks first: ISNK1X above 16 uA, every sink from 0.45 V to VDD and the source from 0 to VDD − 0.45 V. Its trim code rides on the macro's VDD, as the trim register's outputs do. The noise limits are the worst corner's figures with a tenth to spare, as the constant-gm macro's are. Every stretch row is met but the 1 MHz rejection, which reads 0.25 to 0.76 %/V over the corners and codes and stands in `signoff/pending` after five recorded attempts (design notes). The rejection at DC, 1 and 10 MHz was 0.34 to 3.64, 0.40 to 1.38 and 0.95 to 1.84 %/V before the compensation's repairs (psrr bench on the circuit of e37b95a with the trim code on VDD, `signoff sim` outside CI), the worst at DC on ISNK1X at ff_hot, where the uncascoded xmt and xmp followed VDD.
 
 The search's code and where each corner's worst deviation falls (trim bench, the same CI run):
 
-| Corner | Code | ISNK1X at 27 C, 1.8 V | LSB | Worst deviation | At |
+| Corner | Code | ISNK1X at 27 C, 1.8 V | LSB | Worst deviation from 40 uA | At |
 |---|---|---|---|---|---|
-| tt | 25 | 39.90 uA | 0.99% | −1.45% | 125 C, 1.62 V |
-| ss_cold | 12 | 40.13 uA | 1.16% | −2.27% | 125 C, 1.62 V |
-| ff_hot | 45 | 39.98 uA | 0.81% | −2.53% | −40 C, 1.62 V |
-| ss_hot | 51 | 40.00 uA | 0.80% | −2.76% | −40 C, 1.62 V |
-| ff_cold | 7 | 39.95 uA | 1.16% | −2.61% | 125 C, 1.62 V |
+| tt | 25 | 40.15 uA | 0.99% | −1.02% | 125 C, 1.62 V |
+| ss_cold | 12 | 40.15 uA | 1.17% | −2.25% | 125 C, 1.62 V |
+| ff_hot | 46 | 40.15 uA | 0.81% | −2.22% | −40 C, 1.62 V |
+| ss_hot | 51 | 39.93 uA | 0.80% | −2.91% | −40 C, 1.62 V |
+| ff_cold | 8 | 40.08 uA | 1.17% | −2.18% | 125 C, 1.62 V |
 
-The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. Over the 200 seeds at tt the code ranged from 15 to 33 (mean 24.9, σ 2.9 codes) and the worst deviation from −0.71 to −2.56% (mean −1.39%, σ 0.35%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
+The high-resistor corners lose current when hot and the low-resistor corners when cold, because the PTAT term goes as 1/R² and the CTAT term as 1/R, and the trim removes only the 27 C value. The code's spread over mismatch, from the same run:
+
+| Process | Seeds | Nominal code | Codes over the seeds | σ | Spare codes at the nearer end, nominal and least |
+|---|---|---|---|---|---|
+| tt | 200 | 25 | 21 to 29 | 1.53 | 25 and 21 |
+| ff_cold | 30 | 8 | 6 to 10 | 1.16 | 8 and 6 |
+| ss_hot | 30 | 51 | 48 to 53 | 1.65 | 12 and 10 |
+
+Each process's nominal code keeps more than 4σ of its own spread to the nearer end (4.6 codes at ff_cold, 6.6 at ss_hot), so six bits from an offset of 75 serve. Over the 200 seeds at tt the worst deviation ranged from −0.72 to −2.29% (mean −1.49%, σ 0.33%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
 
 The variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
 
@@ -210,7 +235,7 @@ In a product the code comes from `sevmir_trimreg` (`rtl/sevmir_trimreg.sv`), a 6
 | RSTN | input | low sets both registers to code 32 at once; it must be held low through power-up, since the latch holds no known code before it |
 | TRIM[5:0] | output | trim code to TRIM0 to TRIM5 of `sevmir_trim` |
 
-Three benches of `signoff/sevmir_trim.toml` carry the register, and their figures come from `.ci/run` on a clean clone of commit ffd1c6a on 2026-12-26. The `logic` bench runs a self-checking Icarus testbench (`benches/trimreg_tb.sv`): reset with every output checked for unknown levels, codes 0, 32 and 63 and a walking one, a shift with no LOAD, a LOAD after three of six bits, and a reset while running. It made 42 checks with no failure, and the planted fault `trimreg_load_falling` (the latch on the falling edge of LOAD) failed it. The `flow` bench (`flow/run_flow.py`, `make flow`) hardens the register with the stock OpenROAD flow on sky130hd in a 50 × 50 um die and times the routed result at each Liberty corner with a 5% cell derate both ways. The trim load bench (`benches/trim_load.sp`) runs the same RTL in Icarus inside ngspice through `d_cosim` against the variant's transistors. It holds RSTN low through the 10 us ramp and loads codes 0, 32 and 63 through SCK, SDI and LOAD at 10 MHz, with a second macro held at code 32 as levels beside it.
+Three benches of `signoff/sevmir_trim.toml` carry the register, and their figures come from `.ci/run` on a clean clone of commit 10df8d0 on 2026-12-26. The `logic` bench runs a self-checking Icarus testbench (`benches/trimreg_tb.sv`): reset with every output checked for unknown levels, codes 0, 32 and 63 and a walking one, a shift with no LOAD, a LOAD after three of six bits, and a reset while running. It made 42 checks with no failure, and the planted fault `trimreg_load_falling` (the latch on the falling edge of LOAD) failed it. The `flow` bench (`flow/run_flow.py`, `make flow`) hardens the register with the stock OpenROAD flow on sky130hd in a 50 × 50 um die and times the routed result at each Liberty corner with a 5% cell derate both ways. The trim load bench (`benches/trim_load.sp`) runs the same RTL in Icarus inside ngspice through `d_cosim` against the variant's transistors. It holds RSTN low through the 10 us ramp and loads codes 0, 32 and 63 through SCK, SDI and LOAD at 10 MHz, with a second macro held at code 32 as levels beside it. The register's outputs drive TRIM0 to TRIM5 through the kit's sky130_fd_sc_hd__buf_2 cells, as transistors from its SPICE netlist on the macro's VDD, and the bench reads the loaded code at the pins.
 
 | Figure (`flow` bench) | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
@@ -221,13 +246,13 @@ The routed register has 44 cells (12 flip-flops, 16 tap cells, 8 clock buffers a
 
 | Corner | ISNK1X, code 0 loaded | code 32 loaded | code 63 loaded | code 32 against static levels |
 |---|---|---|---|---|
-| tt | 53.06 uA | 37.32 uA | 29.03 uA | +0.00002% |
-| ss_cold | 46.95 uA | 32.52 uA | 25.11 uA | +0.0001% |
-| ff_hot | 64.25 uA | 45.25 uA | 35.13 uA | −0.000003% |
-| ss_hot | 68.37 uA | 47.63 uA | 36.76 uA | −0.000004% |
-| ff_cold | 43.97 uA | 31.02 uA | 24.18 uA | +0.0002% |
+| tt | 53.49 uA | 37.54 uA | 29.16 uA | +0.00002% |
+| ss_cold | 46.98 uA | 32.48 uA | 25.05 uA | +0.0001% |
+| ff_hot | 64.98 uA | 45.61 uA | 35.32 uA | −0.000003% |
+| ss_hot | 68.35 uA | 47.49 uA | 36.58 uA | −0.000004% |
+| ff_cold | 44.40 uA | 31.27 uA | 24.35 uA | +0.0002% |
 
-The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.8 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 9 core-seconds a corner and the flow about a minute of CPU time (the flow bench's own figure, 78.6 s in that run).
+The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.9 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 13 core-seconds a corner (ngspice alone at tt and ff_hot, timed by hand) and the flow about a minute of CPU time (the flow bench's own figure, 67.1 s in that run).
 
 ## Use
 
