@@ -133,7 +133,7 @@ The model rows come from the model bench, which fits `model/sevmir.va` at each c
 
 The datasheet is `doc/datasheet.rst`. What is not met or not built is listed in `signoff/pending`, which CI prints: the supply rejection's stretch row at 1 MHz of each macro, and the parts of the trimmed variant (below) that are not built yet. All four configurations of `sevmir` end in `SIGNOFF PASS`, and every planted fault was caught in that run. In the CI run of 10df8d0 all four end in `SIGNOFF PASS` again, and so does the variant's `signoff/sevmir_trim.toml`. The design review is kept in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
-CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit 10df8d0, with the variant's repaired compensation and its new rows, took 17 min 11 s on 8 cores with 102.0 min of user and 5.2 min of system time, 107.2 core-minutes in all (GNU time around `.ci/run`, with an empty HOME), which leaves about 73 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (12 s), `signoff run` of `sevmir.toml` (7 min 3 s, of which 318 s for the benches and 105 s for the planted faults), `sevmir_blocks.toml` (32 s), `sevmir_core.toml` (13 s), `sevmir_macro.toml` (34 s) and `sevmir_trim.toml` (8 min 36 s, of which 484 s for the benches and 32 s for the planted faults), from the times of the run's folders. The run of ffd1c6a took 16 min 33 s with 97.7 core-minutes, and a run of 5200070, the same circuit without the compensation's capacitor, 15 min 22 s with 95.1 core-minutes. Why the last run took 12 core-minutes more than that one was not looked into: the variant gained one capacitor, and the machine's own speed between the runs was not measured. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), the 260 seeds of the trim search, about 9 core-seconds each, and the variant's 200 mismatch decks at ss_cold, about 3 core-seconds each (one deck timed by hand).
+CI's budget is CPU time, at most 180 core-minutes of user and system time on a clean clone, so that a 2-core machine runs it in about 90 min against CI's limit of 120 min. The last CI run, of commit 10df8d0, with the variant's repaired compensation and its new rows, took 17 min 11 s on 8 cores with 102.0 min of user and 5.2 min of system time, 107.2 core-minutes in all (GNU time around `.ci/run`, with an empty HOME), which leaves about 73 core-minutes. Its wall time went to the Python setup, the tests, the layout and the register's compilation (12 s), `signoff run` of `sevmir.toml` (7 min 3 s, of which 318 s for the benches and 105 s for the planted faults), `sevmir_blocks.toml` (32 s), `sevmir_core.toml` (13 s), `sevmir_macro.toml` (34 s) and `sevmir_trim.toml` (8 min 36 s, of which 484 s for the benches and 32 s for the planted faults), from the times of the run's folders. The run of ffd1c6a took 16 min 33 s with 97.7 core-minutes, and a run of 5200070, the same circuit without the compensation's capacitor, 15 min 22 s with 95.1 core-minutes. Why the last run took 12 core-minutes more than that one was not looked into: the variant gained one capacitor, and the machine's own speed between the runs was not measured. Most of the CPU time is the 1,200 mismatch decks of `sevmir`, about 1.4 core-seconds each (ngspice and its post script, one function deck at ss_cold, measured before the capacitors), the 260 seeds of the trim search, about 9 core-seconds each, and the variant's 200 mismatch decks at ss_cold, about 3 core-seconds each (ngspice alone on one deck, timed once outside CI).
 
 ## Trimmed variant
 
@@ -219,7 +219,7 @@ The high-resistor corners lose current when hot and the low-resistor corners whe
 | ff_cold | 30 | 8 | 6 to 10 | 1.16 | 8 and 6 |
 | ss_hot | 30 | 51 | 48 to 53 | 1.65 | 12 and 10 |
 
-Each process's nominal code keeps more than 4σ of its own spread to the nearer end (4.6 codes at ff_cold, 6.6 at ss_hot), so six bits from an offset of 75 serve. Over the 200 seeds at tt the worst deviation ranged from −0.72 to −2.29% (mean −1.49%, σ 0.33%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed by hand with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
+Each process's nominal code keeps more than 4σ of its own spread to the nearer end (4.6 codes at ff_cold, 6.6 at ss_hot), so six bits from an offset of 75 serve. Over the 200 seeds at tt the worst deviation ranged from −0.72 to −2.29% (mean −1.49%, σ 0.33%). The search takes four ngspice runs a seed, about 9 core-seconds (one seed timed once outside CI with the netlist of the CI run of 20cd82f). `make trim-codes` runs every code at −40, 27 and 125 C at each corner, outside CI, and its table is `doc/trim_codes.rst`. The planted fault `trim_bit5_doubled` (bit 5 drawn with twice its fingers) fails `trim_core` in the same run.
 
 The variant's model and its datasheet section are not built yet and stand in `signoff/pending`, as does the drawing of `sevmir_ztc` and `sevmir_trimbias`.
 
@@ -252,7 +252,7 @@ The routed register has 44 cells (12 flip-flops, 16 tap cells, 8 clock buffers a
 | ss_hot | 68.35 uA | 47.49 uA | 36.58 uA | −0.000004% |
 | ff_cold | 44.40 uA | 31.27 uA | 24.35 uA | +0.0002% |
 
-The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.9 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 13 core-seconds a corner (ngspice alone at tt and ff_hot, timed by hand) and the flow about a minute of CPU time (the flow bench's own figure, 67.1 s in that run).
+The loaded codes fall in the order of the DAC's law at every corner, with the smaller step at least 6.9 uA (`trim_load_order`, ff_cold), and code 32 loaded through the register agrees with the static levels within 0.1% (`trim_load_mid`). The trim load bench takes about 13 core-seconds a corner (ngspice alone at tt and ff_hot, timed once outside CI) and the flow about a minute of CPU time (the flow bench's own figure, 67.1 s in that run).
 
 ## Use
 
