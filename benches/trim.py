@@ -146,15 +146,15 @@ def main():
     try:
         # one power-up at the mid code, and the code from the DAC's law
         (mid,), _, drift = simulate(out / "mid", "mid code at 27 C", TRIM_TEMP, [MID_CODE],
-                                 [TRIM_VDD], header, netlist)
+                                    [TRIM_VDD], header, netlist)
         runs += 1
         exact = law_code(mid, MID_CODE)
         guess = int(np.clip(np.rint(exact), 1, LAST_CODE - 1))
 
         # that code and its two neighbours in one transient; the one nearest the target is kept
         neighbours = [guess - 1, guess, guess + 1]
-        values, supplies, step_drift = simulate(out / "neighbours", "codes at 27 C", TRIM_TEMP, neighbours,
-                                      [TRIM_VDD] * 3, header, netlist)
+        values, supplies, step_drift = simulate(out / "neighbours", "codes at 27 C", TRIM_TEMP,
+                                                neighbours, [TRIM_VDD] * 3, header, netlist)
         runs += 1
         drift = max(drift, step_drift)
         best = int(np.argmin([abs(value - TARGET) for value in values]))
@@ -165,7 +165,7 @@ def main():
         readings = [trimmed]
         for temp in END_TEMPS:
             values, _, step_drift = simulate(out / f"end_{temp:g}C", f"code {code} at {temp:g} C",
-                                          temp, [code, code], list(END_SUPPLIES), header, netlist)
+                                             temp, [code, code], list(END_SUPPLIES), header, netlist)
             runs += 1
             drift = max(drift, step_drift)
             readings += values
@@ -186,8 +186,10 @@ def main():
     print(f"i_high_ua = {max(readings) * 1e6:.6g}")
     print(f"lsb_pct = {lsb * 100:.6g}")
     # each end against the trimmed current, cold then hot, each at the low and the high supply
-    for (temp, level), value in zip([(t, v) for t in END_TEMPS for v in END_SUPPLIES], readings[1:]):
-        print(f"dev_{'cold' if temp < TRIM_TEMP else 'hot'}_{level * 100:.0f}_pct = {(value / trimmed - 1) * 100:.6g}")
+    ends = [(temp, level) for temp in END_TEMPS for level in END_SUPPLIES]
+    for (temp, level), value in zip(ends, readings[1:]):
+        side = "cold" if temp < TRIM_TEMP else "hot"
+        print(f"dev_{side}_{level * 100:.0f}_pct = {(value / trimmed - 1) * 100:.6g}")
     print(f"i_supply_ua = {supply * 1e6:.6g}")
     print(f"drift_pct = {drift:.6g}")
     print(f"runs = {runs}")

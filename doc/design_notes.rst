@@ -636,9 +636,13 @@ high current and low supply to keep them saturated, and it does not yet.
 Trimmed variant: DC rejection of the compensation's core copies
 ---------------------------------------------------------------
 
-The variant's psrr bench, once written, read ISNK1X moving 3.42 %/V of VDD at
-DC at ff_hot and code 32, and 0.80 to 1.41 %/V at the other corners, against
-the 1 %/V row. A copy of the compensation with 0 V probes on every branch
+The variant's notes below come from ``signoff sim`` of its benches with the
+four shared leaves extracted and the compensation and second bias generator
+on their schematics, unless they name a CI run.
+
+The first cut of the variant's psrr bench, with the trim code on the clients'
+supply, read the worst output moving 3.42 %/V of VDD at DC at ff_hot and code
+32, 0.93 at tt and 1.41 at ss_cold, against the 1 %/V row. A copy of the compensation with 0 V probes on every branch
 (AC from the bench's operating point) showed the cause. Both xmt's drain g
 and xmp's drain VBPT sit one PMOS VSG below VDD, so they follow it. At
 ff_hot and 1.62 V xmt had 0.57 V of VDS and its current moved 5.4 %/V, xmp

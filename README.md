@@ -199,7 +199,7 @@ The variant's rows are the project's own, in `signoff/sevmir_trim.toml`. Their f
 | the same at the trimmed code, code 25 (`trim_supply_trimmed`) | ≤ 260 uA | 231.7 uA | | |
 | drift of any output before the function bench's reading (`trim_function_settled`), and of ISNK1X before the search's readings (`trim_settled`) | ≤ 0.02% | 7.4e−6% | 1.8e−5% | ff_cold |
 
-The psrr bench reads the four outputs from an operating point that it checks first: ISNK1X above 16 uA, every sink from 0.45 V to VDD and the source from 0 to VDD − 0.45 V. Its trim code rides on the macro's VDD, as the trim register's outputs do. The noise limits are the worst corner's figures with a tenth to spare, as the constant-gm macro's are. Every stretch row is met but the 1 MHz rejection, which reads 0.25 to 0.76 %/V over the corners and codes and stands in `signoff/pending` after five recorded attempts (design notes). The rejection at DC, 1 and 10 MHz was 0.34 to 3.64, 0.40 to 1.38 and 0.95 to 1.84 %/V before the compensation's repairs (psrr bench on the circuit of e37b95a with the trim code on VDD, `signoff sim` outside CI), the worst at DC on ISNK1X at ff_hot, where the uncascoded xmt and xmp followed VDD.
+The psrr bench reads the four outputs from an operating point that it checks first: ISNK1X above 16 uA, every sink from 0.45 V to VDD and the source from 0 to VDD − 0.45 V. Its trim code rides on the macro's VDD, as the trim register's outputs do. The noise limits are the worst corner's figures with a tenth to spare, as the constant-gm macro's are. Every stretch row is met but the 1 MHz rejection, which reads 0.25 to 0.76 %/V over the corners and codes and stands in `signoff/pending` after five recorded attempts (design notes). The rejection at DC, 1 and 10 MHz was 0.34 to 3.64, 0.40 to 1.38 and 0.95 to 1.84 %/V before the compensation's repairs (psrr bench on the circuit of e37b95a with the trim code on VDD, `signoff sim` outside CI, the shared leaves extracted and the new blocks on their schematics), the worst at DC on ISNK1X at ff_hot, where the uncascoded xmt and xmp followed VDD.
 
 The search's code and where each corner's worst deviation falls (trim bench, the same CI run):
 
