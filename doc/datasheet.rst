@@ -165,13 +165,16 @@ whole supply range moves the outputs by about 0.1%.
 .. figure:: ratio_compliance.png
 
    Ratio error of each output against the core current over its output
-   voltage, transistors with the four extracted leaves, from the model bench's sweep at
-   tt and ss_cold. The grey band is the specification's +-3%, and the line marks
-   the 0.45 V compliance edge.
+   voltage, transistors with the four extracted leaves, read from the model
+   bench's slow ramp of each output at tt and ss_cold. Below 0.45 V of drop
+   ISRC3X's curve is not its static error: there the ramp reads its current
+   higher than a DC operating point does. The grey band is the
+   specification's +-3%, and the line marks the 0.45 V compliance edge.
 
-At tt every sink is within 0.3% of its nominal ratio from 0.25 V up, and
-ISRC3X within 0.5% (model bench transistor sweep). Below
-that the cascode, and then the mirror device, leave saturation.
+At tt every sink is within 0.3% of its nominal ratio from 0.25 V up (model
+bench transistor sweep), and ISRC3X within 0.5% from 0 V to VDD - 0.45 V
+(ratio bench). Nearer its rail each output's cascode, and then its mirror
+device, leave saturation.
 
 .. figure:: powerup.png
 
@@ -453,9 +456,11 @@ with supply when hot, to 0.76 uA at ff, 125 C and 1.98 V (pdrelease bench at
 that condition, ``signoff sim`` with ``--at vdd=1.98 --at temp=125``,
 extracted start-up and core). The
 outputs turn off through the bank's gate filters within a few microseconds
-of PD rising. After PD is released the core is back within 90% of its final
-current within 6.6 us and every output within 15.9 us at every
-corner (pdrelease bench, ``t_settle_us`` and ``t_outputs_us``). The
+of PD rising. After PD is released, having been asserted with the core
+running, the core is back within 90% of its final current within 6.6 us and
+every output within 15.9 us at every corner (pdrelease bench, ``t_settle_us``
+and ``t_outputs_us``). A release after PD was held high from power-up is
+slower, and misses 6.6 us at ss_cold. The
 project's rows ``outputs_ramp`` and ``outputs_release`` hold the outputs to
 20 us, as the specification holds the core.
 

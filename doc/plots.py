@@ -245,6 +245,19 @@ VIEWS = {
 }
 
 
+# The condition that a row's figure was read under, where its limits file's
+# description does not name it: the pdrelease bench asserts PD with the core
+# running, and a release after PD was held high from power-up is slower.
+CONDITIONS = {
+    "startup_pd_release": "PD asserted with the core running",
+}
+
+
+def label(row, name):
+    about = row.get("about", name)
+    return f"{about}, {CONDITIONS[name]}" if name in CONDITIONS else about
+
+
 def view(name):
     if name.startswith("model"):
         return "model, fitted to the four extracted leaves at each corner"
@@ -301,7 +314,7 @@ def table(runs):
             typ = number(typical[0]) if len(typical) == 1 else \
                 f"{number(min(typical))} to {number(max(typical))}"
         lines += [
-            f"   * - {row.get('about', name)} (``{name}``)",
+            f"   * - {label(row, name)} (``{name}``)",
             f"     - {limit}",
             f"     - {number(min(numbers))}",
             f"     - {typ}",

@@ -51,7 +51,7 @@ Each bench runs at the five corners of the corner table below, and each row is j
 | least core current of 200 seeds, same condition | ≥ 16 uA | 31.0 uA | 25.4 uA | ff_cold |
 | start-up after a 10 us ramp crosses 1.62 V | ≤ 20 us | 2.00 us | 5.66 us | ss_cold |
 | start-up after a 1 ms ramp crosses 1.62 V | ≤ 20 us | 0 us | 0 us | every corner |
-| start-up after PD release | ≤ 20 us | 2.68 us | 6.57 us | ss_cold |
+| start-up after PD release, PD asserted with the core running | ≤ 20 us | 2.68 us | 6.57 us | ss_cold |
 | ISNK1X output resistance at 0.6 V | ≥ 2 MOhm | 6.8 MOhm | 4.8 MOhm | ff_hot |
 | core current change, 1.62 to 1.98 V | ≤ 2% | 0.064% | 0.113% | ff_cold |
 | supply current less the outputs, tt only | ≤ 210 uA | 160.6 uA | | |
